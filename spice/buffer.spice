@@ -1,0 +1,31 @@
+.subckt buffer VDDH VSS IN FB TAP OUT IBUF
+
+* BIAS MIRROR
+XPD IBUF IBUF VDDH VDDH sg13_hv_pmos w=20u l=1u                ; 10 uA unit, Vdsat about 0.2 V
+XPT tail IBUF VDDH VDDH sg13_hv_pmos w=80u l=1u ng=4           ; 40 uA tail
+
+* INPUT PAIR
+XPA mirror FB tail VDDH sg13_hv_pmos w=40u l=2u ng=2           ; 80 um2 each for offset
+XPB first IN tail VDDH sg13_hv_pmos w=40u l=2u ng=2
+XNA mirror mirror VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XNB first mirror VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+
+* OUTPUT STAGE
+XNO OUT first VSS VSS sg13_hv_nmos w=200u l=2u ng=20           ; 10x the mirror, no systematic offset
+XPO OUT IBUF VDDH VDDH sg13_hv_pmos w=400u l=1u ng=20          ; 200 uA source
+
+* COMPENSATION
+XRZ first zero VSS rppd w=2u l=40u                             ; nulling resistor, LHP zero
+XCC zero OUT cap_cmim w=80u l=80u                              ; Miller capacitor
+
+* FEEDBACK DIVIDER
+XRU1 OUT u1 VSS rppd w=6u l=145u
+XRU2 u1 u2 VSS rppd w=6u l=145u
+XRU3 u2 u3 VSS rppd w=6u l=145u
+XRU4 u3 TAP VSS rppd w=6u l=145u
+XRL1 TAP l1 VSS rppd w=6u l=145u
+XRL2 l1 l2 VSS rppd w=6u l=145u
+XRL3 l2 l3 VSS rppd w=6u l=145u
+XRL4 l3 VSS VSS rppd w=6u l=145u
+XCF TAP OUT cap_cmim w=36u l=36u                               ; cancels the TAP load pole
+.ends buffer

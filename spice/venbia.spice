@@ -1,0 +1,66 @@
+.subckt venbia_open VDDH VDD VSS VREFH VREFL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 HALF CMP_CLK CMP TARGET OUT FB TAP
+
+* BIAS
+XBIAS VDDH VSS vlim ibuf icmp bias
+XWLIM vlim VSS cparasitic c=150f                ; limiter line along the nine shifters
+
+* LEVEL SHIFTERS
+XLS0 VDDH VDD VSS HALF vlim h0 hb0 l0 level_shifter
+XLS1 VDDH VDD VSS CODE0 vlim h1 hb1 l1 level_shifter
+XLS2 VDDH VDD VSS CODE1 vlim h2 hb2 l2 level_shifter
+XLS3 VDDH VDD VSS CODE2 vlim h3 hb3 l3 level_shifter
+XLS4 VDDH VDD VSS CODE3 vlim h4 hb4 l4 level_shifter
+XLS5 VDDH VDD VSS CODE4 vlim h5 hb5 l5 level_shifter
+XLS6 VDDH VDD VSS CODE5 vlim h6 hb6 l6 level_shifter
+XLS7 VDDH VDD VSS CODE6 vlim h7 hb7 l7 level_shifter
+XLS8 VDDH VDD VSS CODE7 vlim h8 hb8 l8 level_shifter
+
+* SHIFTER TO SWITCH WIRING
+XWH0 h0 VSS cparasitic c=20f
+XWHB0 hb0 VSS cparasitic c=20f
+XWL0 l0 VSS cparasitic c=20f
+XWH1 h1 VSS cparasitic c=20f
+XWHB1 hb1 VSS cparasitic c=20f
+XWL1 l1 VSS cparasitic c=20f
+XWH2 h2 VSS cparasitic c=20f
+XWHB2 hb2 VSS cparasitic c=20f
+XWL2 l2 VSS cparasitic c=20f
+XWH3 h3 VSS cparasitic c=20f
+XWHB3 hb3 VSS cparasitic c=20f
+XWL3 l3 VSS cparasitic c=20f
+XWH4 h4 VSS cparasitic c=20f
+XWHB4 hb4 VSS cparasitic c=20f
+XWL4 l4 VSS cparasitic c=20f
+XWH5 h5 VSS cparasitic c=20f
+XWHB5 hb5 VSS cparasitic c=20f
+XWL5 l5 VSS cparasitic c=20f
+XWH6 h6 VSS cparasitic c=20f
+XWHB6 hb6 VSS cparasitic c=20f
+XWL6 l6 VSS cparasitic c=20f
+XWH7 h7 VSS cparasitic c=20f
+XWHB7 hb7 VSS cparasitic c=20f
+XWL7 l7 VSS cparasitic c=20f
+XWH8 h8 VSS cparasitic c=20f
+XWHB8 hb8 VSS cparasitic c=20f
+XWL8 l8 VSS cparasitic c=20f
+
+* LADDER
+XLAD VDDH VSS VREFH VREFL vlad h0 hb0 l0 h1 hb1 l1 h2 hb2 l2 h3 hb3 l3 h4 hb4 l4 h5 hb5 l5 h6 hb6 l6 h7 hb7 l7 h8 hb8 l8 ladder
+XWLAD vlad VSS cparasitic c=50f                 ; ladder output to the buffer input
+
+* BUFFER
+XBUF VDDH VSS vlad FB TAP OUT ibuf buffer
+XWOUT OUT VSS cparasitic c=300f                 ; output strap to the anode pad
+XWTAP TAP VSS cparasitic c=80f                  ; tap to the comparator
+
+* COMPARATOR
+XCMP VDDH VDD VSS TAP TARGET CMP_CLK CMP icmp comparator
+XWTGT TARGET VSS cparasitic c=100f              ; target pad to the preamp
+XWCLK CMP_CLK VSS cparasitic c=20f
+XWCMP CMP VSS cparasitic c=20f
+.ends venbia_open
+
+* The loop bench opens FB; the macro closes it at the tap.
+.subckt venbia VDDH VDD VSS VREFH VREFL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 HALF CMP_CLK CMP TARGET OUT
+XCORE VDDH VDD VSS VREFH VREFL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 HALF CMP_CLK CMP TARGET OUT TAP TAP venbia_open
+.ends venbia
