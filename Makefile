@@ -1,0 +1,66 @@
+CONFIG  := signoff/venbia.toml
+CORNER  ?= typ
+TEMP    ?=
+SEEDS   ?= 200
+VDD     ?= 1.08
+PYTHON  ?= python3
+WORK    := build/work
+
+RTL     := rtl/venbia_trim.sv
+VVP     := build/rtl/venbia_trim.vvp
+
+.PHONY: all size rtl logic sim mc-shifter layout trim test pending clean
+
+all: rtl
+
+# SIZING
+size:
+	$(PYTHON) tools/size.py --tables build/size --out spice/sizes.spice
+
+# TRIM LOGIC
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+build/logic/search.vvp: $(RTL) rtl/tb/venbia_trim_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+build/logic/reset.vvp: $(RTL) rtl/tb/venbia_trim_reset_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# Both benches must print their figure; a bench that stops early prints none and fails here.
+logic: build/logic/search.vvp build/logic/reset.vvp
+	@vvp -n build/logic/search.vvp > build/logic/search.log
+	@vvp -n build/logic/reset.vvp > build/logic/reset.log
+	@grep -E '^(searches|failures) = [0-9]+$$' build/logic/search.log
+	@grep -E '^unknown_outputs = [0-9]+$$' build/logic/reset.log
+	@test $$(grep -cE '^failures = [0-9]+$$' build/logic/search.log) = 1
+	@test $$(grep -cE '^unknown_outputs = [0-9]+$$' build/logic/reset.log) = 1
+
+# CHANNEL AND BLOCK RUNS
+sim: rtl
+	signoff sim $(CONFIG) channel --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --out $(WORK)/sim -j 1
+
+mc-shifter:
+	signoff sim $(CONFIG) shifters --corner slow --samples $(SEEDS) --at vdd=$(VDD) --at vddh=3.0,3.6 --out $(WORK)/mc-shifter -j $$(nproc)
+
+layout trim:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+# CI
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

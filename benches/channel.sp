@@ -1,0 +1,73 @@
+Venbia channel, trim searches in Icarus against four targets
+
+.include $ROOT/spice/venbia.spice
+.include $ROOT/benches/sipm.sp
+.include $ROOT/benches/trim_logic.sp
+.include $ROOT/benches/supplies.sp
+
+* Targets at the tap, against the nominal transfer 0.20 V + (code + offset) x 4.4922 mV.
+.param lsb_tap=4.4921875m
+.param target1={0.2+(100+0.3)*lsb_tap}
+.param target2={0.2+(180+0.7)*lsb_tap}
+.param target3={0.2+(60-0.02)*lsb_tap}
+.param target4={0.2+(140+0.02)*lsb_tap}
+
+* SUPPLIES AND REFERENCE PADS
+Xsupplies vddh vdd vrefh vrefl supplies
+
+* TARGET PAD
+* Each search starts 5 us after its target is applied.
+Vtarget target_src 0 pwl(0 {target1} 115u {target1} 115.1u {target2} 215u {target2} 215.1u {target3}
++ 315u {target3} 315.1u {target4})
+Rtarget target_src target 1k
+Ctarget target 0 2p
+
+* TESTER CLOCK, RESET AND START
+Vclk clk 0 pulse(0 {vdd} 1u 2n 2n 2u 4u)
+Vrst rst_n 0 pwl(0 0 14u 0 14.01u {vdd})
+Vstart start 0 pulse(0 {vdd} 20u 2n 2n 8u 100u)
+
+* LOGIC, MACRO AND LOAD
+Xtrim vdd 0 clk rst_n start cmp c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk busy done out_of_range trim_logic
+Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out venbia
+Vbias vbias 0 28
+Vfire fire 0 0
+Xsipm out vbias fire sipm
+
+.save v(out) v(target) v(target_src) v(done) v(busy) v(out_of_range) v(cmp) v(cmp_clk) v(xdut.tap)
+
+* Each search ends about 92 us after its start; the output is read 6 us later.
+.control
+set num_threads=1
+tran 20n 420u
+let lsb = 2*4.4921875e-3
+meas tran target1 find v(target_src) at=118u
+meas tran target2 find v(target_src) at=218u
+meas tran target3 find v(target_src) at=318u
+meas tran target4 find v(target_src) at=418u
+meas tran out1 find v(out) at=118u
+meas tran out2 find v(out) at=218u
+meas tran out3 find v(out) at=318u
+meas tran out4 find v(out) at=418u
+meas tran done1 find v(done) at=118u
+meas tran done4 find v(done) at=418u
+let error1 = (out1-2*target1)/lsb
+let error2 = (out2-2*target2)/lsb
+let error3 = (out3-2*target3)/lsb
+let error4 = (out4-2*target4)/lsb
+let worst = error1
+if abs(error2) > abs(worst)
+  let worst = error2
+end
+if abs(error3) > abs(worst)
+  let worst = error3
+end
+if abs(error4) > abs(worst)
+  let worst = error4
+end
+echo "code 100 +0.30 LSB: $&error1 LSB, code 180 +0.70 LSB: $&error2 LSB"
+echo "code 60 -0.02 LSB: $&error3 LSB, code 140 +0.02 LSB: $&error4 LSB"
+echo "done after searches 1 and 4: $&done1 V, $&done4 V"
+echo "error_lsb = $&worst"
+.endc
+.end
