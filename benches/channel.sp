@@ -36,21 +36,22 @@ Xsipm out vbias fire sipm
 
 .save v(out) v(target) v(target_src) v(done) v(busy) v(out_of_range) v(cmp) v(cmp_clk) v(xdut.tap)
 
-* Each search ends about 92 us after its start; the output is read 6 us later.
+* Each search ends about 90 us after its start, and the output and target are
+* read 4 us later, before the next target is applied.
 .control
 set num_threads=1
-tran 20n 420u
+tran 20n 420u 0 10n
 let lsb = 2*4.4921875e-3
-meas tran target1 find v(target_src) at=118u
-meas tran target2 find v(target_src) at=218u
-meas tran target3 find v(target_src) at=318u
-meas tran target4 find v(target_src) at=418u
-meas tran out1 find v(out) at=118u
-meas tran out2 find v(out) at=218u
-meas tran out3 find v(out) at=318u
-meas tran out4 find v(out) at=418u
-meas tran done1 find v(done) at=118u
-meas tran done4 find v(done) at=418u
+meas tran target1 find v(target_src) at=114u
+meas tran target2 find v(target_src) at=214u
+meas tran target3 find v(target_src) at=314u
+meas tran target4 find v(target_src) at=414u
+meas tran out1 find v(out) at=114u
+meas tran out2 find v(out) at=214u
+meas tran out3 find v(out) at=314u
+meas tran out4 find v(out) at=414u
+meas tran done1 find v(done) at=114u
+meas tran done4 find v(done) at=414u
 let error1 = (out1-2*target1)/lsb
 let error2 = (out2-2*target2)/lsb
 let error3 = (out3-2*target3)/lsb

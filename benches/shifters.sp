@@ -1,7 +1,5 @@
 Level shifters driving the ladder switches
 
-.param vdd=1.2
-.param vddh=3.3
 .param start=3u
 .param half=25n
 .param window=20n

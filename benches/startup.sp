@@ -22,23 +22,23 @@ Xsipm out vbias fire sipm
 * Start-up counts from the end of the high supply's ramp, which alone powers the bias.
 .control
 set num_threads=1
-save @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch
 
 * 10 us RAMPS, HIGH SUPPLY FIRST
 alterparam rise=10u
 alterparam high_delay=0
 alterparam core_delay=10u
 reset
+save @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch
 tran 20n 60u
-meas tran final find @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] at=60u
+meas tran final find @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] at=59.9u
 let level = 0.9*final
 meas tran up when @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids]=$&level cross=last
 let startup = 1e6*(up-10u)
 if startup < 0
   let startup = 0
 end
-let pad = 1e3*max(abs(v.xsupplies.vrefh#branch))
-let pad_low = 1e3*max(abs(v.xsupplies.vrefl#branch))
+let pad = 1e3*vecmax(abs(v.xsupplies.vrefh#branch))
+let pad_low = 1e3*vecmax(abs(v.xsupplies.vrefl#branch))
 if pad_low > pad
   let pad = pad_low
 end
@@ -52,16 +52,17 @@ alterparam rise=10u
 alterparam high_delay=10u
 alterparam core_delay=0
 reset
+save @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch
 tran 20n 60u
-meas tran final find @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] at=60u
+meas tran final find @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] at=59.9u
 let level = 0.9*final
 meas tran up when @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids]=$&level cross=last
 let startup = 1e6*(up-20u)
 if startup < 0
   let startup = 0
 end
-let pad = 1e3*max(abs(v.xsupplies.vrefh#branch))
-let pad_low = 1e3*max(abs(v.xsupplies.vrefl#branch))
+let pad = 1e3*vecmax(abs(v.xsupplies.vrefh#branch))
+let pad_low = 1e3*vecmax(abs(v.xsupplies.vrefl#branch))
 if pad_low > pad
   let pad = pad_low
 end
@@ -75,16 +76,17 @@ alterparam rise=1m
 alterparam high_delay=0
 alterparam core_delay=1m
 reset
+save @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch
 tran 200n 2.04m
-meas tran final find @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] at=2.04m
+meas tran final find @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] at=2.0399m
 let level = 0.9*final
 meas tran up when @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids]=$&level cross=last
 let startup = 1e6*(up-1m)
 if startup < 0
   let startup = 0
 end
-let pad = 1e3*max(abs(v.xsupplies.vrefh#branch))
-let pad_low = 1e3*max(abs(v.xsupplies.vrefl#branch))
+let pad = 1e3*vecmax(abs(v.xsupplies.vrefh#branch))
+let pad_low = 1e3*vecmax(abs(v.xsupplies.vrefl#branch))
 if pad_low > pad
   let pad = pad_low
 end
@@ -98,16 +100,17 @@ alterparam rise=1m
 alterparam high_delay=1m
 alterparam core_delay=0
 reset
+save @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch
 tran 200n 2.04m
-meas tran final find @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] at=2.04m
+meas tran final find @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] at=2.0399m
 let level = 0.9*final
 meas tran up when @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids]=$&level cross=last
 let startup = 1e6*(up-2m)
 if startup < 0
   let startup = 0
 end
-let pad = 1e3*max(abs(v.xsupplies.vrefh#branch))
-let pad_low = 1e3*max(abs(v.xsupplies.vrefl#branch))
+let pad = 1e3*vecmax(abs(v.xsupplies.vrefh#branch))
+let pad_low = 1e3*vecmax(abs(v.xsupplies.vrefl#branch))
 if pad_low > pad
   let pad = pad_low
 end

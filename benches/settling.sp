@@ -1,0 +1,96 @@
+Buffer settling after an 8 pC SiPM pulse, codes 0, 128 and 255
+
+.include ../spice/venbia.spice
+.include sipm.sp
+
+.param vrefh=1.35
+.param vrefl=0.2
+.param target=0.8
+.param overvoltage=2
+.param rise=1u
+.param fire_at=20u
+.param window=10u
+
+* SUPPLIES
+* Every source ramps up from zero and the bias starts on its own. A
+* static operating point of three macros does not converge at the slow
+* corner.
+Vvddh vddh 0 pwl(0 0 {rise} {vddh})
+Vvdd vdd 0 pwl(0 0 {rise} {vdd})
+
+* AVALANCHE
+Vfire firesrc 0 pulse(0 {vdd} {fire_at} 1n 1n 50n 1)
+Rfire firesrc fire 1k
+
+* CODE 0
+Vrefh0 refh0src 0 pwl(0 0 {rise} {vrefh})
+Rrefh0 refh0src refh0 10
+Vrefl0 refl0src 0 pwl(0 0 {rise} {vrefl})
+Rrefl0 refl0src refl0 10
+Vtarget0 target0src 0 pwl(0 0 {rise} {target})
+Rtarget0 target0src target0 1k
+xlow0 low0 vdd 0 sg13g2_tielo
+xdac0 vddh vdd 0 refh0 refl0 low0 low0 low0 low0 low0 low0 low0 low0 low0 low0 cmp0 target0 out0 venbia
+Vbias0 bias0 0 pwl(0 0 {rise} {24.5+overvoltage+2*vrefl})
+xsipm0 out0 bias0 fire sipm
+
+* CODE 128
+Vrefh128 refh128src 0 pwl(0 0 {rise} {vrefh})
+Rrefh128 refh128src refh128 10
+Vrefl128 refl128src 0 pwl(0 0 {rise} {vrefl})
+Rrefl128 refl128src refl128 10
+Vtarget128 target128src 0 pwl(0 0 {rise} {target})
+Rtarget128 target128src target128 1k
+xlow128 low128 vdd 0 sg13g2_tielo
+xhigh128 high128 vdd 0 sg13g2_tiehi
+xdac128 vddh vdd 0 refh128 refl128 low128 low128 low128 low128 low128 low128 low128 high128 low128 low128 cmp128 target128 out128 venbia
+Vbias128 bias128 0 pwl(0 0 {rise} {24.5+overvoltage+vrefl+vrefh})
+xsipm128 out128 bias128 fire sipm
+
+* CODE 255
+Vrefh255 refh255src 0 pwl(0 0 {rise} {vrefh})
+Rrefh255 refh255src refh255 10
+Vrefl255 refl255src 0 pwl(0 0 {rise} {vrefl})
+Rrefl255 refl255src refl255 10
+Vtarget255 target255src 0 pwl(0 0 {rise} {target})
+Rtarget255 target255src target255 1k
+xlow255 low255 vdd 0 sg13g2_tielo
+xhigh255 high255 vdd 0 sg13g2_tiehi
+xdac255 vddh vdd 0 refh255 refl255 high255 high255 high255 high255 high255 high255 high255 high255 low255 low255 cmp255 target255 out255 venbia
+Vbias255 bias255 0 pwl(0 0 {rise} {24.5+overvoltage+2*vrefh})
+xsipm255 out255 bias255 fire sipm
+
+.tran 5n {fire_at+window}
+
+.control
+set num_threads=1
+save out0 out128 out255 fire
+run
+
+* FINAL VALUES
+* meas in .control takes no parameters, so the window end (fire_at plus
+* window, 30 us) is written out here.
+meas tran final0 avg v(out0) from=29.5u to=29.9u
+meas tran final128 avg v(out128) from=29.5u to=29.9u
+meas tran final255 avg v(out255) from=29.5u to=29.9u
+
+* LAST EXIT FROM THE 1 MV BAND
+let error0 = abs(v(out0)-final0)
+let error128 = abs(v(out128)-final128)
+let error255 = abs(v(out255)-final255)
+meas tran leave0 when error0=1m cross=last
+meas tran leave128 when error128=1m cross=last
+meas tran leave255 when error255=1m cross=last
+meas tran fired when v(fire)=0.6 rise=1
+
+let settle_us = (leave0-fired)/1u
+if leave128 > leave0
+  let settle_us = (leave128-fired)/1u
+end
+if leave255 > leave128 & leave255 > leave0
+  let settle_us = (leave255-fired)/1u
+end
+print settle_us
+.endc
+
+.end

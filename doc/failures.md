@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix.
+
+## Macro operating point with kit buffers on the code pins
+
+The operating point of the whole macro failed (gmin stepping, source stepping and the
+transient operating point all gave up) when the code pins were driven by `sg13g2_buf_2`
+cells. The same macro converged at once with the pins driven through 200 Ohm. Static
+benches (endpoints, noise) now drive the code through 200 Ohm, and benches that need
+kit cells at the pins (linearity, channel, idle, startup, shifters) ramp the supplies
+from zero in a transient.
+
+## Code sweep by DC continuation
+
+A DC sweep of all 256 codes lost convergence at the first code step, because a level
+shifter latch has to flip between two sweep points. The linearity bench now counts
+through the codes in a transient, 2 us per code, and reads each level just before the
+next code.
+
+## Shifter driver node over its capacitance budget
+
+The gate-logic node that drives the HB stage carried 50 fF, over the 40 fF allowed for
+internal nodes. The HB driver was reduced to 10/4 um and the three series PMOS to 5 um,
+which brings it to 39.5 fF for 0.04 ns more delay at slow.
+
+## References up before VDDH
+
+With VDDH at 0 V and the references up, about 19 mA flows from VREFH through the
+transmission-gate PMOS wells into VDDH. The shifters can't prevent this, because the
+path is the PMOS bulk diode. The benches ramp the references with VDDH, and the
+datasheet must require that VDDH is up before the references are applied.
+
+## Shifters bench reporting zero failures with no data
+
+An early shifters bench printed `failures = 0` when its operating point failed and
+its vectors were empty. It now starts from 999 failures and 1 s of delay, and only a
+run that reaches its last window overwrites them.
+
+## Shifters bench run time
+
+A 1 us supply ramp took 630 of 1450 time points at slow. The ramp is now 0.2 us and
+the toggles start at 3 us.
