@@ -4,6 +4,7 @@ Venbia channel, trim searches in Icarus against four targets
 .include $ROOT/benches/sipm.sp
 .include $ROOT/benches/trim_logic.sp
 .include $ROOT/benches/supplies.sp
+.include $ROOT/benches/channel_rig.sp
 
 * Targets at the tap, against the nominal transfer 0.20 V + (code + offset) x 4.4922 mV.
 .param lsb_tap=4.4921875m
@@ -12,29 +13,13 @@ Venbia channel, trim searches in Icarus against four targets
 .param target3={0.2+(60-0.02)*lsb_tap}
 .param target4={0.2+(140+0.02)*lsb_tap}
 
-* SUPPLIES AND REFERENCE PADS
-Xsupplies vddh vdd vrefh vrefl supplies
-
-* TARGET PAD
+* TARGETS
 * Each search starts 5 us after its target is applied.
 Vtarget target_src 0 pwl(0 {target1} 115u {target1} 115.1u {target2} 215u {target2} 215.1u {target3}
 + 315u {target3} 315.1u {target4})
-Rtarget target_src target 1k
-Ctarget target 0 2p
+Xchannel target_src out done busy out_of_range channel_rig
 
-* TESTER CLOCK, RESET AND START
-Vclk clk 0 pulse(0 {vdd} 1u 2n 2n 2u 4u)
-Vrst rst_n 0 pwl(0 0 14u 0 14.01u {vdd})
-Vstart start 0 pulse(0 {vdd} 20u 2n 2n 8u 100u)
-
-* LOGIC, MACRO AND LOAD
-Xtrim vdd 0 clk rst_n start cmp c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk busy done out_of_range trim_logic
-Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out venbia
-Vbias vbias 0 28
-Vfire fire 0 0
-Xsipm out vbias fire sipm
-
-.save v(out) v(target) v(target_src) v(done) v(busy) v(out_of_range) v(cmp) v(cmp_clk) v(xdut.tap)
+.save v(out) v(target_src) v(done) v(busy) v(out_of_range)
 
 * Each search ends about 90 us after its start, and the output and target are
 * read 4 us later, before the next target is applied.

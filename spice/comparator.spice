@@ -1,51 +1,62 @@
 .subckt comparator VDDH VDD VSS INP INN CLK OUT ICMP
 
 * BIAS MIRROR
-Mdiode ICMP ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u
-Mtail1 TAIL ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u
-Mtail2 TAIL ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u
-Mtail3 TAIL ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u
-Mtail4 TAIL ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u
+XMdiode ICMP ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u          ; 10 uA from the bias sink
+XMtail1 TAIL ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u
+XMtail2 TAIL ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u
+XMtail3 TAIL ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u
+XMtail4 TAIL ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u          ; four units, 40 uA tail
 
 * PREAMPLIFIER
-Minp DP INP TAIL TAIL sg13_hv_pmos w=120u l=3.2u ng=8
-Minn DN INN TAIL TAIL sg13_hv_pmos w=120u l=3.2u ng=8
-Rloadp DP VSS VSS rppd w=2u l=24u b=7
-Rloadn DN VSS VSS rppd w=2u l=24u b=7
+* The pair's well is tied to VDDH, not to TAIL. The body effect raises VSG,
+* which keeps the pair saturated at TARGET = 0.20 V in the fast corner, where
+* the bias current lifts the load outputs to about 0.7 V.
+XMinp DP INP TAIL VDDH sg13_hv_pmos w=480u l=1u ng=32       ; 480 um2, wide so gm/ID is near weak inversion
+XMinn DN INN TAIL VDDH sg13_hv_pmos w=480u l=1u ng=32
+XRloadp DP VSS VSS rppd w=2u l=24u b=7                      ; about 27 kOhm, outputs near 0.55 V
+XRloadn DN VSS VSS rppd w=2u l=24u b=7
+
+* KICKBACK FILTER
+* The latch throws its clock edges onto DP and DN, and the pair's gate
+* capacitance carries them on to TAP. These capacitors keep the kick at TAP
+* below 0.2 mV. The 150 ns time constant they add is harmless at the trim
+* strobe rate.
+XCp DP VSS cap_cmim w=60u l=60u                             ; 5.4 pF
+XCn DN VSS cap_cmim w=60u l=60u
 
 * CLOCK INVERTER
-Mclkp CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
-Mclkn CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMclkp CLKB CLK VDD VDD sg13_lv_pmos w=1u l=1u              ; long channel slows CLKB to spread the kick
+XMclkn CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=1u
 
 * STRONGARM LATCH
-Mlt TS CLKB VDD VDD sg13_lv_pmos w=4u l=0.5u
-Mlp XP DP TS VDD sg13_lv_pmos w=4u l=1u
-Mln XN DN TS VDD sg13_lv_pmos w=4u l=1u
-Mcp OA OB XP VDD sg13_lv_pmos w=2u l=0.5u
-Mcn OB OA XN VDD sg13_lv_pmos w=2u l=0.5u
-Mdp OA OB VSS VSS sg13_lv_nmos w=1u l=0.5u
-Mdn OB OA VSS VSS sg13_lv_nmos w=1u l=0.5u
-Mrap OA CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-Mran OB CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-Mrxp XP CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-Mrxn XN CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMlt TS CLKB VDD VDD sg13_lv_pmos w=4u l=0.5u
+XMlp XP DP TS VDD sg13_lv_pmos w=2u l=0.5u                  ; 1 um2, offset divided by the preamp gain
+XMln XN DN TS VDD sg13_lv_pmos w=2u l=0.5u
+XMcp OA OB XP VDD sg13_lv_pmos w=2u l=0.5u
+XMcn OB OA XN VDD sg13_lv_pmos w=2u l=0.5u
+XMdp OA OB VSS VSS sg13_lv_nmos w=1u l=0.5u
+XMdn OB OA VSS VSS sg13_lv_nmos w=1u l=0.5u
+XMrap OA CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMran OB CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMrxp XP CLKB VSS VSS sg13_lv_nmos w=0.5u l=1u              ; weak reset, smaller kick at the falling edge
+XMrxn XN CLKB VSS VSS sg13_lv_nmos w=0.5u l=1u
 
 * SR LATCH
-Msp SB OA VDD VDD sg13_lv_pmos w=1u l=0.13u
-Msn SB OA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-Mrp RB OB VDD VDD sg13_lv_pmos w=1u l=0.13u
-Mrn RB OB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-Mq1p Q SB VDD VDD sg13_lv_pmos w=1u l=0.13u
-Mq2p Q QB VDD VDD sg13_lv_pmos w=1u l=0.13u
-Mq1n Q SB QS VSS sg13_lv_nmos w=1u l=0.13u
-Mq2n QS QB VSS VSS sg13_lv_nmos w=1u l=0.13u
-Mb1p QB RB VDD VDD sg13_lv_pmos w=1u l=0.13u
-Mb2p QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u
-Mb1n QB RB BS VSS sg13_lv_nmos w=1u l=0.13u
-Mb2n BS Q VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMsp SB OA VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMsn SB OA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMrp RB OB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMrn RB OB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMq1p Q SB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMq2p Q QB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMq1n Q SB QS VSS sg13_lv_nmos w=1u l=0.13u
+XMq2n QS QB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMb1p QB RB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMb2p QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMb1n QB RB BS VSS sg13_lv_nmos w=1u l=0.13u
+XMb2n BS Q VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * OUTPUT DRIVER
-Mop OUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u
-Mon OUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMop OUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMon OUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 .ends comparator

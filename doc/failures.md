@@ -41,3 +41,24 @@ run that reaches its last window overwrites them.
 
 A 1 us supply ramp took 630 of 1450 time points at slow. The ramp is now 0.2 us and
 the toggles start at 3 us.
+
+## Buffer open-loop gain short of 80 dB
+
+The first buffer gave 73.3 dB at code 0 and 75.2 dB at code 255 (typ). The 50 kOhm
+divider loads the output stage to a gain of 40 to 50, and the l = 2 um NMOS mirror
+held the first stage near 115. A w = 60 um, l = 6 um mirror brings it to 80.2, 83.8
+and 83.2 dB at codes 0, 128 and 255 (typ), and 86 dB at 2.69 V on 3.0 V (slow).
+
+## No operating point for several macros at slow
+
+With two or three macros in one deck, the slow-corner operating point failed with
+singular ladder nodes. The loop bench sets a nodeset on each OUT. The settling bench
+starts from ramped supplies and lets the bias start itself.
+
+## Timestep too small at code edges
+
+The channel bench stopped with "timestep too small" in a shifter latch node 4 ns after
+a clock edge, in the second search, and the linearity count stopped the same way at
+a code edge. Trapezoidal integration and a shunt conductance did not help. A maximum
+step of 10 ns in the channel bench and 50 ns in the linearity bench, with decoupled
+supply pins, lets both runs finish.
