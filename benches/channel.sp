@@ -17,7 +17,7 @@ Venbia channel, trim searches in Icarus against four targets
 * Each search starts 5 us after its target is applied.
 Vtarget target_src 0 pwl(0 {target1} 115u {target1} 115.1u {target2} 215u {target2} 215.1u {target3}
 + 315u {target3} 315.1u {target4})
-Xchannel target_src out done busy out_of_range channel_rig
+Xchannel target_src out done busy out_of_range tap half channel_rig
 
 .save v(out) v(target_src) v(done) v(busy) v(out_of_range)
 

@@ -46,7 +46,7 @@ Xsipm out vbias fire sipm
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 276u 0 50n
+tran 20n 276u 0 10n
 wrdata linearity.txt v(out) v(xdut.tap)
 .endc
 .end

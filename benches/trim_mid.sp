@@ -5,35 +5,34 @@ Venbia trim at mid-scale, target just above the channel's own K = 255 tap
 .include $ROOT/benches/trim_logic.sp
 .include $ROOT/benches/supplies.sp
 .include $ROOT/benches/channel_rig.sp
-.param target_mid={0.2+127.5*4.4921875m}
+.param lsb_tap=4.4921875m
 
-* A first search near the nominal tap finds this part's own tap at K = 255,
-* read on the tenth strobe, where HALF is the trial bit. The second search
-* aims 0.02 LSB above it, ends at K = 255 and rounds up to code 128, so its
-* result carries half an LSB plus the ladder's own mid-scale step error.
-Vtarget target_src 0 {target_mid}
-Xchannel target_src out done busy out_of_range channel_rig
+* A first search aims at the nominal K = 255 tap. HALF is high only in its last
+* trial, where K = 255, so a bench track-and-hold keeps this part's own tap
+* from that trial. The second search, from 120 us, aims 0.02 LSB above it,
+* ends at K = 255 and rounds up to code 128. Its result carries half an LSB
+* plus the ladder's own mid-scale step error.
+Btarget target_src 0 v = time < 115u ? 0.2+127.5*lsb_tap : v(held)+0.02*lsb_tap
+Xchannel target_src out done busy out_of_range tap half channel_rig
 
-.save v(out) v(target_src) v(done) v(xchannel.xdut.tap) v(xchannel.cmp_clk) v(xchannel.half) v(xchannel.c0) v(xchannel.c7)
+* BENCH TRACK-AND-HOLD
+Ecopy copy 0 tap 0 1
+Strack copy held half 0 track
+Chold held 0 10p
+.model track sw vt=0.6 vh=0.1 ron=1k roff=1e15
+
+.save v(out) v(target_src) v(done) v(held) v(tap) v(half)
 
 .control
 set num_threads=1
-tran 20n 116u 0 10n
-meas tran tap255 find v(xchannel.xdut.tap) when v(xchannel.cmp_clk)=0.6 rise=10
-meas tran half_bit find v(xchannel.half) when v(xchannel.cmp_clk)=0.6 rise=10
-meas tran low_bit find v(xchannel.c0) when v(xchannel.cmp_clk)=0.6 rise=10
-meas tran high_bit find v(xchannel.c7) when v(xchannel.cmp_clk)=0.6 rise=10
-echo "last trial: HALF $&half_bit V, CODE0 $&low_bit V, CODE7 $&high_bit V"
-let aim = tap255 + 0.02*4.4921875e-3
-alterparam target_mid = $&aim
-reset
-tran 20n 116u 0 10n
+tran 20n 216u 0 10n
 let lsb = 2*4.4921875e-3
-meas tran target find v(target_src) at=114u
-meas tran final find v(out) at=114u
-meas tran held find v(done) at=114u
+meas tran tap255 find v(held) at=114u
+meas tran target find v(target_src) at=214u
+meas tran final find v(out) at=214u
+meas tran held_done find v(done) at=214u
+echo "tap at K = 255: $&tap255 V, second target $&target V, done $&held_done V"
 let error = (final-2*target)/lsb
-echo "done at the end of the search: $&held V"
 echo "error_lsb = $&error"
 .endc
 .end

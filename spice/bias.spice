@@ -8,9 +8,16 @@ XP1 vbp vbp VDDH VDDH sg13_hv_pmos w=8u l=2u          ; PMOS diode of the loop m
 XP2 vbn vbp VDDH VDDH sg13_hv_pmos w=8u l=2u          ; mirrors into the NMOS diode
 XN1 vbn vbn VSS VSS sg13_hv_nmos w=4u l=2u            ; unit device, sets VBN
 XN2 vbp vbn nr VSS sg13_hv_nmos w=16u l=2u ng=4       ; K = 4 units as fingers
-XR1 nr r1 VSS rppd w=1u l={bias_rs_l}                 ; RS in three segments, about 15 kOhm for 10 uA
+XR1 nr r1 VSS rppd w=1u l={bias_rs_l}                 ; RS in three segments, about 14 kOhm for 10 uA
 XR2 r1 r2 VSS rppd w=1u l={bias_rs_l}
 XR3 r2 VSS VSS rppd w=1u l={bias_rs_l}
+
+* LOOP DECOUPLING
+* The beta-multiplier loop has no other dominant pole, and a fast edge on a
+* supply or on a mirror gate kicks it; 1 pF on each rail of the loop keeps
+* both nodes quiet.
+XCP vbp VDDH cap_cmim w=26u l=26u                     ; 1 pF
+XCN vbn VSS cap_cmim w=26u l=26u                      ; 1 pF
 
 * START-UP
 * A weak long PMOS holds SU high until VBN rises; the NMOS on VBN then pulls
