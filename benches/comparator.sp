@@ -50,7 +50,7 @@ Bdiff diff 0 v=1000*(v(tap_src)-v(target_src))-{step_mv/2}
 Bkick kick 0 v=1000*abs(v(tap)-v(tap_src))
 Bout dout 0 v=1000*(v(xdut.dn)-v(xdut.dp))
 
-.tran 10n {t4} 0 20n
+.tran 10n {t4} 0 10n
 .save v(out) v(diff) v(kick) v(dout)
 
 .meas tran offset_low_mv find v(diff) when v(out)={vdd/2} rise=1 td={t1}

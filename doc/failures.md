@@ -62,3 +62,31 @@ a clock edge, in the second search, and the linearity count stopped the same way
 a code edge. Trapezoidal integration and a shunt conductance did not help. A maximum
 step of 10 ns in the channel bench and 50 ns in the linearity bench, with decoupled
 supply pins, lets both runs finish.
+
+## Comparator offset from kickback
+
+The first comparator showed +1.4 to +3.4 mV of systematic offset. The latch kicked
+TAP by about 10 mV, and because TAP (12.5 kOhm) and TARGET (1 kOhm and the pad) have
+unequal source impedances, the kick became differential just as the latch decided.
+A 5.4 pF MIM capacitor on each preamp output, a smaller latch input pair, a slower
+inverted clock and weak reset devices bring the nominal offset to -0.006 mV.
+
+## Preamp gain of 4.8
+
+With w = 120 um, l = 3.2 um the hv PMOS pair sat in moderate inversion and the gain
+was 4.8. A w = 480 um, l = 1 um pair gives about 12.
+
+## Preamp pair in triode at the fast corner
+
+At the fast corner and TARGET = 0.20 V the bias current and rppd spread raised the
+load drop about 1.5 times, which put the outputs at 0.73 V against a pair source at
+0.76 V. Gain fell to 0.48. Tying the pair's well to VDDH raises VSG by the body
+effect, puts the tail at 1.49 V, and restores a gain of 12.1.
+
+## Timestep too small in mismatch runs
+
+The comparator bench stopped with "timestep too small" at a strobe edge in one of 20
+mismatch samples, on a different node for each change of the deck. A 1 pF MIM
+capacitor on each rail of the bias loop was added, since the loop had no dominant
+pole of its own, but it did not remove the stops. The comparator bench now limits
+its step to 10 ns.
