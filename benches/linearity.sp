@@ -13,17 +13,17 @@ Rtarget target_src target 1k
 Rstrobe cmp_clk 0 200
 
 * CODE
-* A binary count, one code every 0.5 us from 20 us on, each pin driven through
+* A binary count, one code every 1 us from 20 us on, each pin driven through
 * 200 Ohm with 100 ps edges. Kit buffers at these pins stop the run with
 * "timestep too small" at code edges (see doc/failures.md).
-Vb0 s0 0 pulse(0 {vdd} 20.5u 100p 100p 0.5u 1u)
-Vb1 s1 0 pulse(0 {vdd} 21u 100p 100p 1u 2u)
-Vb2 s2 0 pulse(0 {vdd} 22u 100p 100p 2u 4u)
-Vb3 s3 0 pulse(0 {vdd} 24u 100p 100p 4u 8u)
-Vb4 s4 0 pulse(0 {vdd} 28u 100p 100p 8u 16u)
-Vb5 s5 0 pulse(0 {vdd} 36u 100p 100p 16u 32u)
-Vb6 s6 0 pulse(0 {vdd} 52u 100p 100p 32u 64u)
-Vb7 s7 0 pulse(0 {vdd} 84u 100p 100p 64u 128u)
+Vb0 s0 0 pulse(0 {vdd} 21u 100p 100p 1u 2u)
+Vb1 s1 0 pulse(0 {vdd} 22u 100p 100p 2u 4u)
+Vb2 s2 0 pulse(0 {vdd} 24u 100p 100p 4u 8u)
+Vb3 s3 0 pulse(0 {vdd} 28u 100p 100p 8u 16u)
+Vb4 s4 0 pulse(0 {vdd} 36u 100p 100p 16u 32u)
+Vb5 s5 0 pulse(0 {vdd} 52u 100p 100p 32u 64u)
+Vb6 s6 0 pulse(0 {vdd} 84u 100p 100p 64u 128u)
+Vb7 s7 0 pulse(0 {vdd} 148u 100p 100p 128u 256u)
 Rb0 s0 c0 200
 Rb1 s1 c1 200
 Rb2 s2 c2 200
@@ -46,7 +46,7 @@ Xsipm out vbias fire sipm
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 148u 0 10n
+tran 20n 276u 0 10n
 wrdata linearity.txt v(out) v(xdut.tap)
 .endc
 .end

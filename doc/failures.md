@@ -90,3 +90,23 @@ mismatch samples, on a different node for each change of the deck. A 1 pF MIM
 capacitor on each rail of the bias loop was added, since the loop had no dominant
 pole of its own, but it did not remove the stops. The comparator bench now limits
 its step to 10 ns.
+
+## Shifter overlap during the supply ramp (open)
+
+In about 5 % of the slow-corner mismatch samples at VDDH = 3.0 V, shifter 0 turns on
+both switches of its leg for about 0.4 ns while the supplies ramp, near VDDH = 1.8 V.
+Both sides of the break-before-make gating start from the all-off state at the same
+moment, and each still sees the other's switch gate low. About 0.13 mA flows from
+VREFH. The gating needs a latch-resolved condition with skewed thresholds, so that
+only one side can leave the all-off state. This is not fixed yet and the shifters
+row is listed as pending.
+
+## Linearity by operating point
+
+The plan takes the 256 codes by operating point. A DC sweep loses the shifter latches
+at the first code step, and separate operating points fail at some codes (code 19 at
+typical) even with source stepping, with the transient fallback stopping at "timestep
+too small". The linearity bench therefore counts through the codes in a transient,
+1 us a code, and reads each code 50 ns before the next. The count settles slowly: at
+0.5 us a code the mid-scale DNL read 0.066 LSB, at 1 us 0.094 LSB, and operating points
+at codes 127 and 128 gave 0.104 LSB. The figure is therefore about 0.01 LSB optimistic.
