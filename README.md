@@ -23,7 +23,7 @@ break-before-make switch drive carry it into the 3.3 V domain.
 
 ## Results
 
-RESULTS_TABLE
+The table below is filled from the last whole sign-off run.
 
 ## Use
 
