@@ -3,19 +3,13 @@ Venbia endpoints before trim, codes 0 and 255 with the SiPM load
 .include $ROOT/spice/venbia.spice
 .include $ROOT/benches/sipm.sp
 .include $ROOT/benches/code_source.sp
+.include $ROOT/benches/supplies.sp
 .param code=0
 
-* SUPPLIES
-Vvddh vddh_src 0 {vddh}
-Rvddh vddh_src vddh 0.5
-Vvdd vdd_src 0 {vdd}
-Rvdd vdd_src vdd 0.5
-
-* REFERENCE PADS
-Vrefh refh_src 0 1.35
-Rrefh refh_src vrefh 10
-Vrefl refl_src 0 0.20
-Rrefl refl_src vrefl 10
+* SUPPLIES AND REFERENCE PADS
+* The supplies ramp from zero, because the operating point of the whole macro
+* does not always converge (see doc/failures.md).
+Xsupplies vddh vdd vrefh vrefl supplies
 
 * TARGET PAD AND STROBE
 Vtarget target_src 0 0.8
@@ -32,14 +26,16 @@ Xsipm out vbias fire sipm
 
 .control
 set num_threads=1
-op
-let zero = 1000*(v(out)-0.40)
+tran 50n 60u
+meas tran low avg v(out) from=50u to=60u
+let zero = 1000*(low-0.40)
 echo "zero_error_mv = $&zero"
 
 alterparam code=255
 reset
-op
-let full = 1000*(v(out)-2.69)
+tran 50n 60u
+meas tran high avg v(out) from=50u to=60u
+let full = 1000*(high-2.69)
 echo "full_error_mv = $&full"
 .endc
 .end

@@ -27,6 +27,8 @@ Vbias vbias 0 28
 Vfire fire 0 0
 Xsipm out vbias fire sipm
 
+.options noopiter gminsteps=0
+
 * The comparator latch is idle, so the estimate holds for the held code, not during a search.
 .control
 set num_threads=1

@@ -65,9 +65,12 @@ row says otherwise. A case whose run is not built yet is on ``signoff/pending``.
    * - Ladder step error at mid-code (0.39 LSB at 3 sigma) falls between K = 255 and
        256 and is missing from the trim budget, so a mismatched part can miss 1 LSB.
      - serious
-     - Ladder term added to the trim budget. Still open: the mismatched channel run
-       with a target just above code 127.5 is not built.
-     - ``signoff/pending`` (``trim_mismatch``).
+     - Still open. With the ladder term the 3-sigma trim budget is 0.5 + 0.05 plus
+       the root sum of squares of ladder 0.39, comparator 0.38 (0.57 mV sigma at TAP)
+       and divider 0.18 LSB, which is 1.12 LSB. Larger ladder units (900 um2) and a
+       comparator offset of 1 mV at 3 sigma would bring it to about 0.9 LSB.
+     - ``trim_mid`` (project row ``trim_mid_mismatch``), a search that ends at
+       K = 255 on five mismatch samples; listed on ``signoff/pending``.
    * - A target near a range end saturates the code and is reported as a normal
        completion.
      - serious
