@@ -23,7 +23,37 @@ break-before-make switch drive carry it into the 3.3 V domain.
 
 ## Results
 
-The table below is filled from the last whole sign-off run.
+All figures are from the schematic (transistors with estimated wire loads), from one
+`signoff run signoff/venbia.toml` on commit cebf0b5 (2026-12-22). Nothing is drawn or
+extracted yet. Rows that are not met stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Zero error, code 0 | within 20 mV | 0.12 mV | 0.08 mV | 0.16 mV | met |
+| Full-scale error, code 255 | within 20 mV | 0.43 mV | 0.45 mV | 0.40 mV | met |
+| DNL, 20 mismatch samples | 0.5 LSB | 0.067 to 0.191 LSB in 13 samples | | | pending, 7 runs stop early |
+| Smallest step, 20 samples | above 0 | 0.809 to 0.933 LSB in 13 samples | | | pending, 7 runs stop early |
+| Shifter failures, 200 samples | 0 | | 8 of 199 at 3.0 V, 0 of 200 at 3.6 V | | pending |
+| Shifter delay, 200 samples | 5 ns | | 1.84 ns (3.0 V), 1.73 ns (3.6 V) | | pending, 1 run stops early |
+| Settling after the 8 pC pulse | 2 us (1 us stretch) | 0.71 us | 0.82 us | 0.59 us | met |
+| Buffer phase margin | 55 deg | 76.9 deg | no operating point | 74.5 deg | pending |
+| Bias start-up | 10 us | 0 us | 0 us | 0 us | met |
+| Trim error, typical corner | within 1 LSB | 0.24 LSB | | | met |
+| Trim error, every corner | within 1 LSB | 0.24 LSB | run too long | run stops early | pending |
+| Comparator offset, 20 samples | within 2 mV | -1.06 to +0.84 mV | -0.006 mV (nominal) | -0.006 mV (nominal) | met |
+| Output noise, 10 kHz to 100 MHz (.noise estimate) | 250 uV | 98 uV | 84 uV | 110 uV | met |
+| Idle current | 500 uA | 402 uA | | | met |
+| Mid-scale trim, 5 samples (project row) | within 1 LSB | -0.54 to +0.58 LSB in 4 samples | | | pending, 1 run stops early |
+| Logic bench, reset test | 0, 0 | 0, 0 | | | met |
+| Model agreement, logic slack and routing | | | | | not built |
+
+Startup counts from the end of the VDDH ramp, and the bias is within 10 % of its final
+current before the ramp ends in all four supply sequences. The peak reference-pad
+current during power-up is 2.8 mA (slow, 10 us ramps, VDDH first).
+
+The trim search ends within 0.3 LSB of the target at typical for the four targets of
+the channel bench (code 100 + 0.3 LSB: -0.23, code 180 + 0.7 LSB: +0.24, code 60 - 0.02
+LSB: +0.11, code 140 + 0.02 LSB: -0.05).
 
 ## Use
 
