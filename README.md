@@ -39,7 +39,7 @@ extracted yet. Rows that are not met stand in `signoff/pending` with their reaso
 | Buffer phase margin | 55 deg | 76.9 deg | no operating point | 74.5 deg | pending |
 | Bias start-up | 10 us | 0 us | 0 us | 0 us | met |
 | Trim error, typical corner | within 1 LSB | 0.24 LSB | | | met |
-| Trim error, every corner | within 1 LSB | 0.24 LSB | run too long | run stops early | pending |
+| Trim error, every corner | within 1 LSB | 0.24 LSB | -0.26 LSB | run stops early | pending |
 | Comparator offset, 20 samples | within 2 mV | -1.06 to +0.84 mV | -0.006 mV (nominal) | -0.006 mV (nominal) | met |
 | Output noise, 10 kHz to 100 MHz (.noise estimate) | 250 uV | 98 uV | 84 uV | 110 uV | met |
 | Idle current | 500 uA | 402 uA | | | met |
