@@ -29,14 +29,14 @@ XMclkp CLKB CLK VDD VDD sg13_lv_pmos w=1u l=1u              ; long channel slows
 XMclkn CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=1u
 
 * STRONGARM LATCH
-XMlt TS CLKB VDD VDD sg13_lv_pmos w=4u l=0.5u
+XMlt TS CLKB VDD VDD sg13_lv_pmos w=4u l=0.5u              ; twice the pair, so the tail does not limit regeneration
 XMlp XP DP TS VDD sg13_lv_pmos w=2u l=0.5u                  ; 1 um2, offset divided by the preamp gain
 XMln XN DN TS VDD sg13_lv_pmos w=2u l=0.5u
-XMcp OA OB XP VDD sg13_lv_pmos w=2u l=0.5u
+XMcp OA OB XP VDD sg13_lv_pmos w=2u l=0.5u                  ; same length as the pair for matching
 XMcn OB OA XN VDD sg13_lv_pmos w=2u l=0.5u
-XMdp OA OB VSS VSS sg13_lv_nmos w=1u l=0.5u
+XMdp OA OB VSS VSS sg13_lv_nmos w=1u l=0.5u                 ; half the PMOS width, balanced regeneration
 XMdn OB OA VSS VSS sg13_lv_nmos w=1u l=0.5u
-XMrap OA CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMrap OA CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u           ; minimum reset, resets in well under 1 ns
 XMran OB CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMrxp XP CLKB VSS VSS sg13_lv_nmos w=0.5u l=1u              ; weak reset, smaller kick at the falling edge
 XMrxn XN CLKB VSS VSS sg13_lv_nmos w=0.5u l=1u

@@ -6,10 +6,13 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 The operating point of the whole macro failed (gmin stepping, source stepping and the
 transient operating point all gave up) when the code pins were driven by `sg13g2_buf_2`
-cells. The same macro converged at once with the pins driven through 200 Ohm. Static
-benches (endpoints, noise) now drive the code through 200 Ohm, and benches that need
-kit cells at the pins (linearity, channel, idle, startup, shifters) ramp the supplies
-from zero in a transient.
+cells. The same macro converged at once with the pins driven through 200 Ohm. Later cell
+changes (comparator rework, bias decoupling) made even that operating point fail.
+The endpoints, linearity, channel, idle, startup and shifters benches therefore ramp
+the supplies from zero in a transient. The noise and loop benches, which need an
+operating point for .noise and .ac, set a 10 GOhm shunt on every node; with it the
+loop bench converges at typical and fast but not at slow, so the slow phase margin
+is listed as pending (87.9 deg in an earlier run without the shunt).
 
 ## Code sweep by DC continuation
 
