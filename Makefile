@@ -5,11 +5,13 @@ SEEDS   ?= 200
 VDD     ?= 1.08
 PYTHON  ?= python3
 WORK    := build/work
+GDS     := build/layout/ladder.gds
+PYTHON_EXE ?= python3
 
 RTL     := rtl/venbia_trim.sv
 VVP     := build/rtl/venbia_trim.vvp
 
-.PHONY: all size rtl logic sim mc-shifter layout trim test pending clean
+.PHONY: all size rtl logic sim mc-shifter layout picture trim test pending clean
 
 all: rtl
 
@@ -48,15 +50,25 @@ sim: rtl
 mc-shifter:
 	signoff sim $(CONFIG) shifters --corner slow --samples $(SEEDS) --at vdd=$(VDD) --at vddh=3.0,3.6 --out $(WORK)/mc-shifter -j $$(nproc)
 
-layout trim:
+# LAYOUT
+# gdstk runs in the project's Python, the kit's PCells and the picture in KLayout's.
+layout:
+	$(PYTHON) tools/ladder_layout.py --out $(GDS)
+	signoff extract signoff/ladder.toml ladder
+
+picture: layout
+	$(PYTHON_EXE) tools/ladder_layout.py --out $(GDS) --picture doc/ladder_layout.png
+
+trim:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
 # CI
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/ladder.toml
 	signoff run $(CONFIG)
 
 pending:
