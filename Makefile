@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 RTL     := rtl/venbia_trim.sv
 VVP     := build/rtl/venbia_trim.vvp
 
-.PHONY: all size rtl logic sim mc-shifter layout picture trim test pending clean
+.PHONY: all size rtl logic sim mc-shifter linearity-full layout picture trim test pending clean
 
 all: rtl
 
@@ -49,6 +49,12 @@ sim: rtl
 
 mc-shifter:
 	signoff sim $(CONFIG) shifters --corner slow --samples $(SEEDS) --at vdd=$(VDD) --at vddh=3.0,3.6 --out $(WORK)/mc-shifter -j $$(nproc)
+
+# LINEARITY, ALL 256 CODES
+# Outside CI: the count and the carry codes on the same two mismatch samples.
+linearity-full:
+	signoff sim $(CONFIG) linearity linearity_full --corner $(CORNER) --samples 2 --out $(WORK)/linearity-full-$(CORNER) -j 2
+	@grep -H . $(WORK)/linearity-full-$(CORNER)/spec/linearity*/*/post.log
 
 # LAYOUT
 # gdstk runs in the project's Python, the kit's PCells and the picture in KLayout's.

@@ -25,7 +25,7 @@ Xchannel target_src out done busy out_of_range tap half channel_rig
 * read 4 us later, before the next target is applied.
 .control
 set num_threads=1
-tran 20n 420u 0 10n
+tran 20n 420u
 let lsb = 2*4.4921875e-3
 meas tran target1 find v(target_src) at=114u
 meas tran target2 find v(target_src) at=214u

@@ -1,18 +1,8 @@
 Comparator offset, preamplifier gain and kickback
 
-.param low=0.2
-.param high=1.35
-.param span=2.5m
-.param period=1u
-.param steps=200
-.param settle=20u
-.param ramp={steps*period}
-.param t1={settle}
-.param t2={t1+ramp}
-.param t3={t2+settle}
-.param t4={t3+ramp}
-.param step_mv={2000*span/steps}
-.param gain_span_mv={2000*span*(steps-20)/steps}
+* Trapezoidal integration: with gear, mismatch sample 20 stops at the SR
+* latch flip of its first near-threshold trial, with Sparse and KLU alike.
+.option method=trap
 
 * SUPPLIES
 Vvddh vddh 0 {vddh}
@@ -23,18 +13,18 @@ xbias vddh 0 vlim ibuf icmp bias
 XMibuf ibuf ibuf vddh vddh sg13_hv_pmos w=20u l=1u     ; the buffer's own bias diode
 
 * CLOCK
-* CLK rises a quarter period after each period boundary, so every sample
-* taken on a boundary sits in the middle of the reset phase.
-Vclock clock_src 0 pulse({vdd} 0 {period/4} 100p 100p {period/2} {period})
+* CLK rises a quarter period in, so every trial starts in the reset phase
+* from its operating point and strobes once.
+Vclock clock_src 0 pulse({vdd} 0 0.25u 100p 100p 0.5u 1u)
 Rclock clock_src clock_in 50
 xclock clk clock_in vdd 0 sg13g2_inv_1
 
 * TAP AND TARGET
 * TAP is the divider midpoint (2 x 25 kOhm) and TARGET a tester pad.
-Vtap tap_src 0 pwl(0 {low-span} {t1} {low-span} {t2} {low+span} {t2+1u} {high-span} {t3} {high-span} {t4} {high+span})
+Vtap tap_src 0 dc 0.2
 Rtap tap_src tap 12.5k
 XWtap tap 0 cparasitic c=80f
-Vtarget target_src 0 pwl(0 {low} {t2} {low} {t2+1u} {high})
+Vtarget target_src 0 dc 0.2
 Rtarget target_src target 1k
 Cpad target 0 2p                                         ; bond pad and ESD
 XWtarget target 0 cparasitic c=100f
@@ -43,30 +33,122 @@ XWtarget target 0 cparasitic c=100f
 xdut vddh vdd 0 tap target clk out icmp comparator
 xload out_b out vdd 0 sg13g2_inv_1
 
-* MEASUREMENT NODES
-* The first strobe above threshold lies up to one ramp step past it, so
-* half a step is taken off the input difference at the output edge.
-Bdiff diff 0 v=1000*(v(tap_src)-v(target_src))-{step_mv/2}
-Bkick kick 0 v=1000*abs(v(tap)-v(tap_src))
-Bout dout 0 v=1000*(v(xdut.dn)-v(xdut.dp))
+.control
+set num_threads=1
+save v(out) v(vdd) v(tap) v(tap_src) v(xdut.dp) v(xdut.dn)
 
-.tran 10n {t4} 0 10n
-.save v(out) v(diff) v(kick) v(dout)
+* OFFSET BY BISECTION
+* Each trial holds TAP and TARGET still, and CMP after the strobe is the
+* decision. Both ends of the +-4 mV bracket must decide their own way, else
+* the level keeps its failing 999 mV. A trial that stops early marks the
+* whole run as failed. The search runs in mV about the target because $&
+* keeps six digits.
+set offset_mv = 0
+set kickback_mv = 0
+set stopped = 0
+foreach target 0.2 1.35
+  if $target lt 1
+    set level = low
+  else
+    set level = high
+  end
+  alter vtarget dc = $target
+  set offset = 999
+  set gain = 0
+  set kick = 999
 
-.meas tran offset_low_mv find v(diff) when v(out)={vdd/2} rise=1 td={t1}
-.meas tran offset_high_mv find v(diff) when v(out)={vdd/2} rise=1 td={t3}
-.meas tran offset_mv param='abs(offset_low_mv) > abs(offset_high_mv) ? offset_low_mv : offset_high_mv'
-.meas tran kickback_low_mv max v(kick) from={t1} to={t2}
-.meas tran kickback_high_mv max v(kick) from={t3} to={t4}
-.meas tran kickback_mv param='max(kickback_low_mv, kickback_high_mv)'
+  * BRACKET
+  let tap_level = $target - 4e-3
+  alter vtap dc = tap_level
+  tran 2n 1u
+  let finished = time[length(time) - 1] ge 0.99e-6
+  if not finished
+    set stopped = 1
+  end
+  meas tran out_level find v(out) at=0.9u
+  meas tran vdd_level find v(vdd) at=0.9u
+  let below = out_level lt 0.5*vdd_level
+  set below = "$&below"
+  destroy all
+  let tap_level = $target + 4e-3
+  alter vtap dc = tap_level
+  tran 2n 1u
+  let finished = time[length(time) - 1] ge 0.99e-6
+  if not finished
+    set stopped = 1
+  end
+  meas tran out_level find v(out) at=0.9u
+  meas tran vdd_level find v(vdd) at=0.9u
+  let above = out_level gt 0.5*vdd_level
+  set above = "$&above"
+  destroy all
 
-* PREAMPLIFIER GAIN
-* Sampled in the reset phase ten periods in from each end of a ramp.
-.meas tran preamp_low_start_mv find v(dout) at={t1+10*period}
-.meas tran preamp_low_end_mv find v(dout) at={t2-10*period}
-.meas tran preamp_gain_low param='(preamp_low_end_mv-preamp_low_start_mv)/gain_span_mv'
-.meas tran preamp_high_start_mv find v(dout) at={t3+10*period}
-.meas tran preamp_high_end_mv find v(dout) at={t4-10*period}
-.meas tran preamp_gain_high param='(preamp_high_end_mv-preamp_high_start_mv)/gain_span_mv'
+  if $below * $above
+    set lo = -4
+    set hi = 4
+    set kick = 0
+    repeat 11
+      let middle = ($lo + $hi)/2
+      set middle = "$&middle"
+      let tap_level = $target + 1e-3*$middle
+      alter vtap dc = tap_level
+      tran 2n 1u
+      let finished = time[length(time) - 1] ge 0.99e-6
+      if not finished
+        set stopped = 1
+      end
+      meas tran out_level find v(out) at=0.9u
+      meas tran vdd_level find v(vdd) at=0.9u
+      let kick_trace = abs(v(tap) - v(tap_src))
+      meas tran kick_now max kick_trace from=0.2u to=1u
+      let kick = max(1e3*kick_now, $kick)
+      set kick = "$&kick"
+      if out_level gt 0.5*vdd_level
+        set hi = "$middle"
+      else
+        set lo = "$middle"
+      end
+      destroy all
+    end
+    let offset = ($lo + $hi)/2
+    set offset = "$&offset"
 
+    * PREAMPLIFIER GAIN
+    * Taken in the reset phase, where the operating point holds, over
+    * 4.5 mV about the threshold.
+    let tap_level = $target + 1e-3*$offset - 2.25e-3
+    alter vtap dc = tap_level
+    op
+    let start = v(xdut.dn) - v(xdut.dp)
+    set start = "$&start"
+    destroy all
+    let tap_level = $target + 1e-3*$offset + 2.25e-3
+    alter vtap dc = tap_level
+    op
+    let gain = (v(xdut.dn) - v(xdut.dp) - $start)/4.5e-3
+    set gain = "$&gain"
+    destroy all
+    if $stopped
+      set offset = 999
+    end
+  end
+
+  echo "offset_{$level}_mv = $offset"
+  echo "kickback_{$level}_mv = $kick"
+  echo "preamp_gain_{$level} = $gain"
+  let worst = abs($offset) gt abs($offset_mv)
+  if worst
+    set offset_mv = "$offset"
+  end
+  let worst = $kick gt $kickback_mv
+  if worst
+    set kickback_mv = "$kick"
+  end
+end
+if $stopped
+  set offset_mv = 999
+end
+echo "offset_mv = $offset_mv"
+echo "kickback_mv = $kickback_mv"
+.endc
 .end

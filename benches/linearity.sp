@@ -1,11 +1,21 @@
-Venbia linearity, all 256 codes in one slow count with the SiPM load
+Venbia linearity, the codes on both sides of every carry with the SiPM load
 
 .include $ROOT/spice/venbia.spice
 .include $ROOT/benches/sipm.sp
 .include $ROOT/benches/supplies.sp
+.param start=12u dwell=2u edge=100p
+
+* Trapezoidal integration. While VDDH passes 0.6 to 1 V the bias start-up node
+* swings to -0.3 V, and with gear one sample in 20 stopped there ("timestep too
+* small" at vddh). KLU stopped at the same point, and chgtol=1e-16 finished at
+* twice the run time. The settled levels agree with gear within 1e-5 LSB.
+.option method=trap
 
 * SUPPLIES AND REFERENCE PADS
-Xsupplies vddh vdd vrefh vrefl supplies
+* The core supply comes up first, so every shifter powers up into its code. With
+* both ramps together the nine latches race near VDDH = 1.5 V, and at slow the run
+* stopped there with "timestep too small" at vddh.
+Xsupplies vddh vdd vrefh vrefl supplies rise=5u high_delay=5u
 
 * TARGET PAD AND STROBE
 Vtarget target_src 0 0.8
@@ -13,17 +23,54 @@ Rtarget target_src target 1k
 Rstrobe cmp_clk 0 200
 
 * CODE
-* A binary count, one code every 1 us from 20 us on, each pin driven through
-* 200 Ohm with 100 ps edges. Kit buffers at these pins stop the run with
-* "timestep too small" at code edges (see doc/failures.md).
-Vb0 s0 0 pulse(0 {vdd} 21u 100p 100p 1u 2u)
-Vb1 s1 0 pulse(0 {vdd} 22u 100p 100p 2u 4u)
-Vb2 s2 0 pulse(0 {vdd} 24u 100p 100p 4u 8u)
-Vb3 s3 0 pulse(0 {vdd} 28u 100p 100p 8u 16u)
-Vb4 s4 0 pulse(0 {vdd} 36u 100p 100p 16u 32u)
-Vb5 s5 0 pulse(0 {vdd} 52u 100p 100p 32u 64u)
-Vb6 s6 0 pulse(0 {vdd} 84u 100p 100p 64u 128u)
-Vb7 s7 0 pulse(0 {vdd} 148u 100p 100p 128u 256u)
+* Codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128 and 255 from start on,
+* one dwell each, and two for 15, 31, 63, 127 and 255, which follow a jump of 7 LSB
+* or more. tools/linearity.py holds the same sequence and reads each level just
+* before the next edge, so the two must change together.
+Vb0 s0 0 pwl(0 0
++ {start+1*dwell} 0 {start+1*dwell+edge} {vdd} {start+2*dwell} {vdd} {start+2*dwell+edge} 0
++ {start+3*dwell} 0 {start+3*dwell+edge} {vdd} {start+4*dwell} {vdd} {start+4*dwell+edge} 0
++ {start+5*dwell} 0 {start+5*dwell+edge} {vdd} {start+6*dwell} {vdd} {start+6*dwell+edge} 0
++ {start+7*dwell} 0 {start+7*dwell+edge} {vdd} {start+9*dwell} {vdd} {start+9*dwell+edge} 0
++ {start+10*dwell} 0 {start+10*dwell+edge} {vdd} {start+12*dwell} {vdd} {start+12*dwell+edge} 0
++ {start+13*dwell} 0 {start+13*dwell+edge} {vdd} {start+15*dwell} {vdd} {start+15*dwell+edge} 0
++ {start+16*dwell} 0 {start+16*dwell+edge} {vdd} {start+18*dwell} {vdd} {start+18*dwell+edge} 0
++ {start+19*dwell} 0 {start+19*dwell+edge} {vdd})
+Vb1 s1 0 pwl(0 0
++ {start+2*dwell} 0 {start+2*dwell+edge} {vdd} {start+4*dwell} {vdd} {start+4*dwell+edge} 0
++ {start+5*dwell} 0 {start+5*dwell+edge} {vdd} {start+6*dwell} {vdd} {start+6*dwell+edge} 0
++ {start+7*dwell} 0 {start+7*dwell+edge} {vdd} {start+9*dwell} {vdd} {start+9*dwell+edge} 0
++ {start+10*dwell} 0 {start+10*dwell+edge} {vdd} {start+12*dwell} {vdd} {start+12*dwell+edge} 0
++ {start+13*dwell} 0 {start+13*dwell+edge} {vdd} {start+15*dwell} {vdd} {start+15*dwell+edge} 0
++ {start+16*dwell} 0 {start+16*dwell+edge} {vdd} {start+18*dwell} {vdd} {start+18*dwell+edge} 0
++ {start+19*dwell} 0 {start+19*dwell+edge} {vdd})
+Vb2 s2 0 pwl(0 0
++ {start+4*dwell} 0 {start+4*dwell+edge} {vdd} {start+6*dwell} {vdd} {start+6*dwell+edge} 0
++ {start+7*dwell} 0 {start+7*dwell+edge} {vdd} {start+9*dwell} {vdd} {start+9*dwell+edge} 0
++ {start+10*dwell} 0 {start+10*dwell+edge} {vdd} {start+12*dwell} {vdd} {start+12*dwell+edge} 0
++ {start+13*dwell} 0 {start+13*dwell+edge} {vdd} {start+15*dwell} {vdd} {start+15*dwell+edge} 0
++ {start+16*dwell} 0 {start+16*dwell+edge} {vdd} {start+18*dwell} {vdd} {start+18*dwell+edge} 0
++ {start+19*dwell} 0 {start+19*dwell+edge} {vdd})
+Vb3 s3 0 pwl(0 0
++ {start+6*dwell} 0 {start+6*dwell+edge} {vdd} {start+9*dwell} {vdd} {start+9*dwell+edge} 0
++ {start+10*dwell} 0 {start+10*dwell+edge} {vdd} {start+12*dwell} {vdd} {start+12*dwell+edge} 0
++ {start+13*dwell} 0 {start+13*dwell+edge} {vdd} {start+15*dwell} {vdd} {start+15*dwell+edge} 0
++ {start+16*dwell} 0 {start+16*dwell+edge} {vdd} {start+18*dwell} {vdd} {start+18*dwell+edge} 0
++ {start+19*dwell} 0 {start+19*dwell+edge} {vdd})
+Vb4 s4 0 pwl(0 0
++ {start+9*dwell} 0 {start+9*dwell+edge} {vdd} {start+12*dwell} {vdd} {start+12*dwell+edge} 0
++ {start+13*dwell} 0 {start+13*dwell+edge} {vdd} {start+15*dwell} {vdd} {start+15*dwell+edge} 0
++ {start+16*dwell} 0 {start+16*dwell+edge} {vdd} {start+18*dwell} {vdd} {start+18*dwell+edge} 0
++ {start+19*dwell} 0 {start+19*dwell+edge} {vdd})
+Vb5 s5 0 pwl(0 0
++ {start+12*dwell} 0 {start+12*dwell+edge} {vdd} {start+15*dwell} {vdd} {start+15*dwell+edge} 0
++ {start+16*dwell} 0 {start+16*dwell+edge} {vdd} {start+18*dwell} {vdd} {start+18*dwell+edge} 0
++ {start+19*dwell} 0 {start+19*dwell+edge} {vdd})
+Vb6 s6 0 pwl(0 0
++ {start+15*dwell} 0 {start+15*dwell+edge} {vdd} {start+18*dwell} {vdd} {start+18*dwell+edge} 0
++ {start+19*dwell} 0 {start+19*dwell+edge} {vdd})
+Vb7 s7 0 pwl(0 0
++ {start+18*dwell} 0 {start+18*dwell+edge} {vdd})
 Rb0 s0 c0 200
 Rb1 s1 c1 200
 Rb2 s2 c2 200
@@ -46,7 +93,7 @@ Xsipm out vbias fire sipm
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 276u 0 10n
+tran 50n 54u
 wrdata linearity.txt v(out) v(xdut.tap)
 .endc
 .end

@@ -46,9 +46,6 @@ xsipm255 out255 bias255 low255 sipm
 * The operating point fails at the slow corner from a cold start, with
 * singular ladder nodes, so the outputs are set near their codes.
 .nodeset v(out0)={2*vrefl} v(out255)={2*vrefh}
-* A 10 GOhm shunt on every node lets the operating point converge, where
-* gmin and source stepping fail; its leakage is below 0.4 nA a node.
-.options rshunt=1e10
 
 .control
 set num_threads=1

@@ -27,9 +27,9 @@ Vbias vbias 0 28
 Vfire fire 0 0
 Xsipm out vbias fire sipm
 
-* A 10 GOhm shunt on every node lets the operating point converge, where
-* gmin and source stepping fail; its leakage is below 0.4 nA a node.
-.options rshunt=1e10
+
+* KLU, which the sign-off selects, does not run .noise.
+.option sparse
 
 * The comparator latch is idle, so the estimate holds for the held code, not during a search.
 .control

@@ -12,14 +12,14 @@ Buffer settling after an 8 pC SiPM pulse, codes 0, 128 and 255
 .param window=10u
 
 * SUPPLIES
-* Every source ramps up from zero and the bias starts on its own. A
-* static operating point of three macros does not converge at the slow
-* corner.
+* Every macro supply ramps up from zero and the bias starts on its own. The
+* SiPM bias is up from the start, because its 1 kOhm and 10 nF filter needs
+* about 60 us to settle and the overvoltage must be 2 V when the cells fire.
 Vvddh vddh 0 pwl(0 0 {rise} {vddh})
 Vvdd vdd 0 pwl(0 0 {rise} {vdd})
 
 * AVALANCHE
-Vfire firesrc 0 pulse(0 {vdd} {fire_at} 1n 1n 50n 1)
+Vfire firesrc 0 pulse(0 {vdd} {fire_at} 100p 100p 1n 1)
 Rfire firesrc fire 1k
 
 * CODE 0
@@ -31,7 +31,7 @@ Vtarget0 target0src 0 pwl(0 0 {rise} {target})
 Rtarget0 target0src target0 1k
 xlow0 low0 vdd 0 sg13g2_tielo
 xdac0 vddh vdd 0 refh0 refl0 low0 low0 low0 low0 low0 low0 low0 low0 low0 low0 cmp0 target0 out0 venbia
-Vbias0 bias0 0 pwl(0 0 {rise} {24.5+overvoltage+2*vrefl})
+Vbias0 bias0 0 {24.5+overvoltage+2*vrefl}
 xsipm0 out0 bias0 fire sipm
 
 * CODE 128
@@ -44,7 +44,7 @@ Rtarget128 target128src target128 1k
 xlow128 low128 vdd 0 sg13g2_tielo
 xhigh128 high128 vdd 0 sg13g2_tiehi
 xdac128 vddh vdd 0 refh128 refl128 low128 low128 low128 low128 low128 low128 low128 high128 low128 low128 cmp128 target128 out128 venbia
-Vbias128 bias128 0 pwl(0 0 {rise} {24.5+overvoltage+vrefl+vrefh})
+Vbias128 bias128 0 {24.5+overvoltage+vrefl+vrefh}
 xsipm128 out128 bias128 fire sipm
 
 * CODE 255
@@ -57,14 +57,14 @@ Rtarget255 target255src target255 1k
 xlow255 low255 vdd 0 sg13g2_tielo
 xhigh255 high255 vdd 0 sg13g2_tiehi
 xdac255 vddh vdd 0 refh255 refl255 high255 high255 high255 high255 high255 high255 high255 high255 low255 low255 cmp255 target255 out255 venbia
-Vbias255 bias255 0 pwl(0 0 {rise} {24.5+overvoltage+2*vrefh})
+Vbias255 bias255 0 {24.5+overvoltage+2*vrefh}
 xsipm255 out255 bias255 fire sipm
 
 .tran 5n {fire_at+window}
 
 .control
 set num_threads=1
-save out0 out128 out255 fire
+save out0 out128 out255 fire v.xsipm0.vcharge#branch v.xsipm128.vcharge#branch v.xsipm255.vcharge#branch
 run
 
 * FINAL VALUES
@@ -73,6 +73,21 @@ run
 meas tran final0 avg v(out0) from=29.5u to=29.9u
 meas tran final128 avg v(out128) from=29.5u to=29.9u
 meas tran final255 avg v(out255) from=29.5u to=29.9u
+
+* CHARGE DELIVERED
+* Counted from the avalanche on, since the cells charge with the bias ramp.
+* The three pulses differ only by the code, so the smallest is printed.
+meas tran charge0 integ v.xsipm0.vcharge#branch from=19.9u to=29.9u
+meas tran charge128 integ v.xsipm128.vcharge#branch from=19.9u to=29.9u
+meas tran charge255 integ v.xsipm255.vcharge#branch from=19.9u to=29.9u
+let charge_pc = 1e12*charge0
+if charge128 < charge0
+  let charge_pc = 1e12*charge128
+end
+if charge255 < charge128 & charge255 < charge0
+  let charge_pc = 1e12*charge255
+end
+print charge_pc
 
 * LAST EXIT FROM THE 1 MV BAND
 let error0 = abs(v(out0)-final0)

@@ -1,11 +1,20 @@
 Level shifters driving the ladder switches
 
-.param start=3u
+.param start=2.5u                 ; switch rails up by about 2 us at slow
 .param half=25n
 .param window=20n
 .csparam start={start}
 .csparam half={half}
 .csparam window={window}
+.csparam core={vdd}
+.csparam high={vddh}
+
+* SOLVER
+* KLU runs this deck about four times faster than Sparse 1.3, whose fill-in
+* grows with the driver rails shared by the nine shifters. With reltol at
+* 1e-3 one run in ten stopped with "timestep too small" at xbias.vbp, so
+* reltol stays at the sign-off's value.
+.option klu abstol=1e-10
 
 * SUPPLIES
 * Supplies and references ramp up together from zero. The operating point
@@ -14,11 +23,14 @@ Level shifters driving the ladder switches
 Vvddh vddh 0 pwl(0 0 0.1u 0 0.3u {vddh})
 Vvdd vdd 0 pwl(0 0 0.1u 0 0.3u {vdd})
 
-* BIAS AND ITS LOADS
+* BIAS, SWITCH SUPPLY AND THEIR LOADS
 XBIAS vddh 0 vlim ibuf icmp bias
 XIBUF ibuf ibuf vddh vddh sg13_hv_pmos w=20u l=1u
 XICMP icmp icmp vddh vddh sg13_hv_pmos w=8u l=2u
 XWLIM vlim 0 cparasitic c=150f                  ; limiter line across the nine shifters
+XSUP vddh vdd 0 vlim vsw vswb switch_supply
+XWSW vsw 0 cparasitic c=150f                    ; driver rails across the nine shifters
+XWSWB vswb 0 cparasitic c=150f
 
 * CODE INPUTS
 Vcode codesrc 0 pulse(0 {vdd} {start} 100p 100p {half-100p} {2*half})
@@ -34,15 +46,15 @@ XDRV7 d7 code vdd 0 sg13g2_buf_2
 XDRV8 d8 code vdd 0 sg13g2_buf_2
 
 * SHIFTERS
-XLS0 vddh vdd 0 d0 vlim h0 hb0 l0 level_shifter
-XLS1 vddh vdd 0 d1 vlim h1 hb1 l1 level_shifter
-XLS2 vddh vdd 0 d2 vlim h2 hb2 l2 level_shifter
-XLS3 vddh vdd 0 d3 vlim h3 hb3 l3 level_shifter
-XLS4 vddh vdd 0 d4 vlim h4 hb4 l4 level_shifter
-XLS5 vddh vdd 0 d5 vlim h5 hb5 l5 level_shifter
-XLS6 vddh vdd 0 d6 vlim h6 hb6 l6 level_shifter
-XLS7 vddh vdd 0 d7 vlim h7 hb7 l7 level_shifter
-XLS8 vddh vdd 0 d8 vlim h8 hb8 l8 level_shifter
+XLS0 vddh vdd 0 d0 vlim vsw vswb h0 hb0 l0 level_shifter
+XLS1 vddh vdd 0 d1 vlim vsw vswb h1 hb1 l1 level_shifter
+XLS2 vddh vdd 0 d2 vlim vsw vswb h2 hb2 l2 level_shifter
+XLS3 vddh vdd 0 d3 vlim vsw vswb h3 hb3 l3 level_shifter
+XLS4 vddh vdd 0 d4 vlim vsw vswb h4 hb4 l4 level_shifter
+XLS5 vddh vdd 0 d5 vlim vsw vswb h5 hb5 l5 level_shifter
+XLS6 vddh vdd 0 d6 vlim vsw vswb h6 hb6 l6 level_shifter
+XLS7 vddh vdd 0 d7 vlim vsw vswb h7 hb7 l7 level_shifter
+XLS8 vddh vdd 0 d8 vlim vsw vswb h8 hb8 l8 level_shifter
 
 * GATE LINE WIRING
 XWH0 h0 0 cparasitic c=20f
@@ -81,27 +93,27 @@ Vrefl reflsrc 0 pwl(0 0 0.1u 0 0.3u 0.2)
 Rrefl reflsrc vrefl 10
 XCOUT out 0 cap_cmim w=36.5u l=36.5u             ; 2 pF, buffer input and wiring
 
-.tran 10n {start+4*half} 0 50n
-.save v(vddh) v(vdd) v(d0) v(h0) v(hb0) v(l0) v(d1) v(h1) v(hb1) v(l1) v(d2) v(h2) v(hb2) v(l2) v(d3) v(h3) v(hb3) v(l3) v(d4) v(h4) v(hb4) v(l4) v(d5) v(h5) v(hb5) v(l5) v(d6) v(h6) v(hb6) v(l6) v(d7) v(h7) v(hb7) v(l7) v(d8) v(h8) v(hb8) v(l8)
+.tran 10n {start+4*half} 0 200n
+.save v(d0) v(h0) v(hb0) v(l0) v(d1) v(h1) v(hb1) v(l1) v(d2) v(h2) v(hb2) v(l2) v(d3) v(h3) v(hb3) v(l3) v(d4) v(h4) v(hb4) v(l4) v(d5) v(h5) v(hb5) v(l5) v(d6) v(h6) v(hb6) v(l6) v(d7) v(h7) v(hb7) v(l7) v(d8) v(h8) v(hb8) v(l8)
 
 .control
 * RESULTS IF THE RUN FAILS
-* These stay when the run gives no vectors, because every line below then
-* fails. A run that stops early is caught by its last time point.
+* A run that gives no vectors stops at the first line below, so these stay.
 let failures = 999
 let delay = 1
 
 run
 
-* LEVELS AND TIME STEPS
-let level = mean(time lt start)*length(time) - 1
-let vh = v(vddh)[level]
-let vl = v(vdd)[level]
-let count = length(time) - 1
-let step = time[1,count] - time[0,count-1]
-let early = time[0,count-1]
-let failures = 999*(time[count] lt start + 3*half + window)
-let delay = 0*count
+* SEGMENTS
+* Levels and crossings are interpolated between time points, so a check
+* never depends on where the solver put its points. A time past the end of
+* the run has no segment and fails.
+let last = length(time) - 1
+let t0 = time[0,last-1]
+let t1 = time[1,last]
+let span = t1 - t0 + (t1 eq t0)
+let failures = 0*last
+let delay = 0*last
 
 foreach i 0 1 2 3 4 5 6 7 8
   let d = v(d$i)
@@ -111,41 +123,67 @@ foreach i 0 1 2 3 4 5 6 7 8
 
   * BOTH SWITCHES OF THE LEG ON
   * The TG counts as on once H passes 0.7 V or HB falls 0.7 V below VREFH.
+  * Every point counts, the supply ramp included.
   let overlap = ((h gt 0.7) or (hb lt 0.65)) and (l gt 0.7)
-  if vecmax(overlap * (time lt start)) > 0
+  if vecmax(overlap) > 0
     let failures = failures + 1
+    echo "shifter $i: both switches of the leg on"
+  end
+
+  * STATE BEFORE THE FIRST EDGE
+  let seg = (t0 le start) and (t1 gt start)
+  let found = mean(seg)*last
+  let hs = mean(seg*(h[0,last-1] + (h[1,last] - h[0,last-1])*(start - t0)/span))*last
+  let hbs = mean(seg*(hb[0,last-1] + (hb[1,last] - hb[0,last-1])*(start - t0)/span))*last
+  let ls = mean(seg*(l[0,last-1] + (l[1,last] - l[0,last-1])*(start - t0)/span))*last
+  if (found lt 0.5) or (hs gt 0.1*high) or (hbs lt 0.9*high) or (ls lt 0.9*high)
+    let failures = failures + 1
+    echo "shifter $i: wrong state before the first edge"
   end
 
   let k = 0
   while k < 4
     let begin = start + k*half
     let finish = begin + window
-    let inside = (early ge begin) and (early lt finish)
-    let tail = (time ge finish - 1n) and (time le finish)
-    let rising = (k % 2) eq 0
+    let sign = 1 - 2*(k % 2)
+    let inside = (t1 gt begin) and (t0 lt finish)
 
-    * TIME BEFORE EACH CROSSING
-    * Summing the time spent on the old side of mid-rail never fails, unlike meas when.
-    let sign = 2*rising - 1
-    let td = mean(step * inside * (sign*(d[0,count-1] - vl/2) lt 0))*count
-    let th = mean(step * inside * (sign*(h[0,count-1] - vh/2) lt 0))*count
-    let thb = mean(step * inside * (sign*(hb[0,count-1] - vh/2) gt 0))*count
-    let tl = mean(step * inside * (sign*(l[0,count-1] - vh/2) gt 0))*count
-    let delay = delay + (th - td - delay)*(th - td gt delay)
-    let delay = delay + (thb - td - delay)*(thb - td gt delay)
-    let delay = delay + (tl - td - delay)*(tl - td gt delay)
+    * LAST CROSSING OF EACH SIGNAL
+    * D and H move with sign, HB and L against it. No crossing in the
+    * window leaves the time at zero, which fails below.
+    let x0 = d[0,last-1] - core/2
+    let x1 = d[1,last] - core/2
+    let cross = inside and (sign*x0 lt 0) and (sign*x1 ge 0)
+    let td = vecmax(cross*(t0 - x0*(t1 - t0)/(x1 - x0 + (x1 eq x0))))
+    let x0 = h[0,last-1] - high/2
+    let x1 = h[1,last] - high/2
+    let cross = inside and (sign*x0 lt 0) and (sign*x1 ge 0)
+    let th = vecmax(cross*(t0 - x0*(t1 - t0)/(x1 - x0 + (x1 eq x0))))
+    let x0 = hb[0,last-1] - high/2
+    let x1 = hb[1,last] - high/2
+    let cross = inside and (sign*x0 gt 0) and (sign*x1 le 0)
+    let thb = vecmax(cross*(t0 - x0*(t1 - t0)/(x1 - x0 + (x1 eq x0))))
+    let x0 = l[0,last-1] - high/2
+    let x1 = l[1,last] - high/2
+    let cross = inside and (sign*x0 gt 0) and (sign*x1 le 0)
+    let tl = vecmax(cross*(t0 - x0*(t1 - t0)/(x1 - x0 + (x1 eq x0))))
 
-    * FINAL LEVELS
-    let hmin = vecmin(h + 10*(1 - tail))
-    let hmax = vecmax(h - 10*(1 - tail))
-    let hbmin = vecmin(hb + 10*(1 - tail))
-    let hbmax = vecmax(hb - 10*(1 - tail))
-    let lmin = vecmin(l + 10*(1 - tail))
-    let lmax = vecmax(l - 10*(1 - tail))
-    let high = rising*(hmin gt 0.9*vh)*(hbmax lt 0.1*vh)*(lmax lt 0.1*vh)
-    let low = (1 - rising)*(hmax lt 0.1*vh)*(hbmin gt 0.9*vh)*(lmin gt 0.9*vh)
-    let clash = vecmax(overlap * (time ge begin) * (time lt begin + half))
-    if (high + low eq 0) or (clash gt 0)
+    * FINAL LEVELS AT THE END OF THE WINDOW
+    let seg = (t0 le finish) and (t1 gt finish)
+    let found = mean(seg)*last
+    let hf = mean(seg*(h[0,last-1] + (h[1,last] - h[0,last-1])*(finish - t0)/span))*last
+    let hbf = mean(seg*(hb[0,last-1] + (hb[1,last] - hb[0,last-1])*(finish - t0)/span))*last
+    let lf = mean(seg*(l[0,last-1] + (l[1,last] - l[0,last-1])*(finish - t0)/span))*last
+    let rising = sign gt 0
+    let high_state = (hf gt 0.9*high) and (hbf lt 0.1*high) and (lf lt 0.1*high)
+    let low_state = (hf lt 0.1*high) and (hbf gt 0.9*high) and (lf gt 0.9*high)
+    let good = (found gt 0.5) and (td gt 0) and (th gt 0) and (thb gt 0) and (tl gt 0)
+    let good = good and ((rising and high_state) or ((1 - rising) and low_state))
+    if good
+      let slowest = th + (thb - th)*(thb gt th)
+      let slowest = slowest + (tl - slowest)*(tl gt slowest) - td
+      let delay = delay + (slowest - delay)*(slowest gt delay)
+    else
       let failures = failures + 1
       echo "shifter $i edge $&k fails"
     end

@@ -1,12 +1,14 @@
-Venbia start-up, supplies rising in 10 us and 1 ms in both orders
+Venbia start-up from the zero-current state and from supplies rising in 10 us and 1 ms in both orders
 
 .include $ROOT/spice/venbia.spice
 .include $ROOT/benches/sipm.sp
 .include $ROOT/benches/supplies.sp
 .include $ROOT/benches/code_source.sp
-.param rise=10u high_delay=0 core_delay=10u
+.param rise=10u high_delay=0 core_delay=10u hold=0 release=15u
 
 Xsupplies vddh vdd vrefh vrefl supplies rise={rise} high_delay={high_delay} core_delay={core_delay}
+
+* CODE, TARGET AND STROBE
 Xcode 0 c0 c1 c2 c3 c4 c5 c6 c7 half code_source value=128 lsb_half=0
 Vtarget target_src 0 0.8
 Rtarget target_src target 1k
@@ -18,105 +20,122 @@ Vbias vbias 0 28
 Vfire fire 0 0
 Xsipm out vbias fire sipm
 
-* The buffer's 10 uA sink in the bias block stands for every mirror of the reference.
-* Start-up counts from the end of the high supply's ramp, which alone powers the bias.
+* ZERO-CURRENT HOLD
+* Two bench clamps hold VBN at VSS and VBP at VDDH while the supplies rise,
+* and let go at the release. An operating point with the supplies up and
+* the nodes held by .ic would be simpler, but it does not converge for the
+* whole macro, and the transient fallback ignores the .ic lines.
+Vhold_n hold_n_src 0 pwl(0 {hold*vddh} {release} {hold*vddh} {release+1n} 0)
+Rhold_n hold_n_src hold_n 1k
+XMhold_n xdut.xcore.xbias.vbn hold_n 0 0 sg13_hv_nmos w=4u l=0.45u
+Vhold_p hold_p_src vddh pwl(0 {-hold*vddh} {release} {-hold*vddh} {release+1n} 0)
+Rhold_p hold_p_src hold_p 1k
+XMhold_p xdut.xcore.xbias.vbp hold_p vddh vddh sg13_hv_pmos w=8u l=0.45u
+
+* Each case prints the time from the release (the end of the VDDH ramp in
+* the ramp cases) until the current of the buffer's sink stays within 10 %
+* of its final value. A final current outside 5 to 20 uA leaves the failing
+* 999 us. The beta multiplier's current goes as 1/(mobility R^2), so rppd
+* wcs and bcs (286 and 234 Ohm/sq) with the mobility at -40 and 85 C give
+* 0.58 to 1.57 times its 10 uA, and the window adds about 15 % beyond each
+* end and the 10 % by which the typical current exceeds 10 uA.
 .control
 set num_threads=1
+foreach case 1 2 3 4 5
 
-* 10 us RAMPS, HIGH SUPPLY FIRST
-alterparam rise=10u
-alterparam high_delay=0
-alterparam core_delay=10u
-reset
-save @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch
-tran 20n 60u
-meas tran final find @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] at=59.9u
-let level = 0.9*final
-meas tran up when @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids]=$&level cross=last
-let startup = 1e6*(up-10u)
-if startup < 0
-  let startup = 0
-end
-let pad = 1e3*vecmax(abs(v.xsupplies.vrefh#branch))
-let pad_low = 1e3*vecmax(abs(v.xsupplies.vrefl#branch))
-if pad_low > pad
-  let pad = pad_low
-end
-echo "10u ramps, high supply first: bias {$&final} A"
-echo "startup_us = $&startup"
-echo "peak_reference_ma = $&pad"
-destroy all
+  * CASE SETTINGS
+  if $case eq 1
+    echo "zero-current state, supplies up"
+    alterparam hold=1
+    alterparam rise=10u
+    alterparam high_delay=0
+    alterparam core_delay=0
+    set release = 15e-6
+    set step = 20e-9
+    set stop = 35e-6
+  end
+  if $case eq 2
+    echo "10 us ramps, VDDH first"
+    alterparam hold=0
+    alterparam rise=10u
+    alterparam high_delay=0
+    alterparam core_delay=10u
+    set release = 10.001e-6
+    set step = 20e-9
+    set stop = 40e-6
+  end
+  if $case eq 3
+    echo "10 us ramps, VDD first"
+    alterparam hold=0
+    alterparam rise=10u
+    alterparam high_delay=10u
+    alterparam core_delay=0
+    set release = 20.001e-6
+    set step = 20e-9
+    set stop = 40e-6
+  end
+  if $case eq 4
+    echo "1 ms ramps, VDDH first"
+    alterparam hold=0
+    alterparam rise=1m
+    alterparam high_delay=0
+    alterparam core_delay=1m
+    set release = 1.000001e-3
+    set step = 2e-6
+    set stop = 2.02e-3
+  end
+  if $case eq 5
+    echo "1 ms ramps, VDD first"
+    alterparam hold=0
+    alterparam rise=1m
+    alterparam high_delay=1m
+    alterparam core_delay=0
+    set release = 2.000001e-3
+    set step = 2e-6
+    set stop = 2.02e-3
+  end
+  reset
+  save @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch
+  tran $step $stop
 
-* 10 us RAMPS, CORE SUPPLY FIRST
-alterparam rise=10u
-alterparam high_delay=10u
-alterparam core_delay=0
-reset
-save @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch
-tran 20n 60u
-meas tran final find @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] at=59.9u
-let level = 0.9*final
-meas tran up when @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids]=$&level cross=last
-let startup = 1e6*(up-20u)
-if startup < 0
-  let startup = 0
-end
-let pad = 1e3*vecmax(abs(v.xsupplies.vrefh#branch))
-let pad_low = 1e3*vecmax(abs(v.xsupplies.vrefl#branch))
-if pad_low > pad
-  let pad = pad_low
-end
-echo "10u ramps, core supply first: bias {$&final} A"
-echo "startup_us = $&startup"
-echo "peak_reference_ma = $&pad"
-destroy all
+  * FINAL CURRENT
+  * A run that stops early keeps the failing figure.
+  let current = @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids]
+  let final = current[length(current) - 1]
+  echo "final current {$&final} A"
+  set startup = 999
+  let finished = time[length(time) - 1] ge 0.999*$stop
+  let in_window = finished and (final ge 5e-6) and (final le 20e-6)
 
-* 1 ms RAMPS, HIGH SUPPLY FIRST
-alterparam rise=1m
-alterparam high_delay=0
-alterparam core_delay=1m
-reset
-save @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch
-tran 200n 2.04m
-meas tran final find @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] at=2.0399m
-let level = 0.9*final
-meas tran up when @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids]=$&level cross=last
-let startup = 1e6*(up-1m)
-if startup < 0
-  let startup = 0
-end
-let pad = 1e3*vecmax(abs(v.xsupplies.vrefh#branch))
-let pad_low = 1e3*vecmax(abs(v.xsupplies.vrefl#branch))
-if pad_low > pad
-  let pad = pad_low
-end
-echo "1m ramps, high supply first: bias {$&final} A"
-echo "startup_us = $&startup"
-echo "peak_reference_ma = $&pad"
-destroy all
+  * TIME TO STAY WITHIN 10 %
+  * The current starts from zero, so the last crossing of 0.9 of the final
+  * value exists, and the last crossing of 1.1 is looked for only after an
+  * overshoot. A ramp case whose last crossing comes before the end of the
+  * ramp prints 0, since the current is then inside the band from the end
+  * of the ramp on. The zero-current case must cross after its release.
+  if in_window
+    let band_low = 0.9*final
+    let band_high = 1.1*final
+    meas tran entry when @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids]=$&band_low cross=last
+    let settled = entry
+    if vecmax(current) gt band_high
+      meas tran overshoot when @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids]=$&band_high cross=last
+      if overshoot gt settled
+        let settled = overshoot
+      end
+    end
+    let startup = 1e6*(settled - $release)
+    if settled le $release
+      let startup = 999 - 999*($case gt 1)
+    end
+    set startup = "$&startup"
+  end
+  echo "startup_us = $startup"
 
-* 1 ms RAMPS, CORE SUPPLY FIRST
-alterparam rise=1m
-alterparam high_delay=1m
-alterparam core_delay=0
-reset
-save @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch
-tran 200n 2.04m
-meas tran final find @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] at=2.0399m
-let level = 0.9*final
-meas tran up when @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids]=$&level cross=last
-let startup = 1e6*(up-2m)
-if startup < 0
-  let startup = 0
+  * PEAK REFERENCE-PAD CURRENT
+  let pad = 1e3*max(vecmax(abs(v.xsupplies.vrefh#branch)), vecmax(abs(v.xsupplies.vrefl#branch)))
+  echo "peak_reference_ma = $&pad"
+  destroy all
 end
-let pad = 1e3*vecmax(abs(v.xsupplies.vrefh#branch))
-let pad_low = 1e3*vecmax(abs(v.xsupplies.vrefl#branch))
-if pad_low > pad
-  let pad = pad_low
-end
-echo "1m ramps, core supply first: bias {$&final} A"
-echo "startup_us = $&startup"
-echo "peak_reference_ma = $&pad"
-destroy all
 .endc
 .end

@@ -12,10 +12,10 @@ Aread [clk rst_n start cmp] [dclk drst dstart dcmp] core_in
 Atrim [dclk drst dstart dcmp] [d7 d6 d5 d4 d3 d2 d1 d0 dhalf dstrobe dbusy ddone drange] venbia_trim
 .model venbia_trim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/venbia_trim.vvp"]
 
-* OUTPUT BRIDGES, 100 PS EDGES
+* OUTPUT BRIDGES, 500 PS EDGES
 Adrive [d7 d6 d5 d4 d3 d2 d1 d0 dhalf dstrobe dbusy ddone drange]
 + [q7 q6 q5 q4 q3 q2 q1 q0 qhalf qstrobe busy done out_of_range] core_out
-.model core_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.model core_out dac_bridge out_low=0 out_high={vdd} t_rise=500p t_fall=500p
 
 * KIT CELLS AT THE MACRO PINS
 Xb0 code0 q0 vdd vss sg13g2_buf_2

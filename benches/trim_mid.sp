@@ -25,7 +25,7 @@ Chold held 0 10p
 
 .control
 set num_threads=1
-tran 20n 216u 0 10n
+tran 20n 216u
 let lsb = 2*4.4921875e-3
 meas tran tap255 find v(held) at=114u
 meas tran target find v(target_src) at=214u

@@ -89,3 +89,78 @@ row says otherwise. A case whose run is not built yet is on ``signoff/pending``.
      - The transistor ``bias`` block, its limiter-line wiring and all nine shifters
        switching together in both directions are in the bench.
      - ``shifters``.
+
+Review of the first channel
+---------------------------
+
+The first channel was read again as a design review after it worked at the typical
+corner, and its stopped runs were traced. The table keeps the findings in the same
+form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Runs stop with "timestep too small" at code, clock and supply edges (shifters
+       at slow sample 76, seven linearity samples, the fast channel, one trim_mid
+       sample), and 10 GOhm shunts and 10 ns step limits keep others alive.
+     - serious
+     - KLU for every transient (the matrix factorisation took 80 % of the Sparse
+       run time), 500 ps edges at the d_cosim output bridges, the shifters' switch
+       drive held off until both supplies are valid, and no shunt or step limit.
+     - Every run of every bench finishing at every corner and sample.
+   * - The whole sign-off costs 411 CPU-minutes, about 205 minutes on two cores.
+     - serious
+     - KLU, linearity from the carry codes at settled levels, a shorter shifters
+       run, shorter start-up ramps.
+     - The CPU time of each bench, from its run logs, in the closing record.
+   * - The shifters bench reads final levels from the points in the last 1 ns of a
+       window, which is empty in half the edges, so any level passes.
+     - serious
+     - Every final level is read at a fixed time by interpolation, and an empty
+       window or a missing crossing counts as a failure.
+     - ``shifters``.
+   * - The start-up figure compares the bias with 0.9 of its own final value and
+       clamps a negative time to zero, so a bias that never starts reads 0 us.
+     - serious
+     - The final current must lie in a window around the design current, a case
+       starts from the zero-current state with the supplies up, and no clamp
+       stands in for a missing crossing.
+     - ``startup``, fault ``open_startup_injector``.
+   * - Power-up draws 2.8 mA from a reference pad at slow, shared by every channel.
+     - serious
+     - The switch drivers take their supply from a rail that stays off until VDD
+       and VDDH are valid, so every leg is open while the supplies rise.
+     - ``startup`` and the project row ``power_up_reference_current`` (100 uA,
+       every corner, both orders, both ramps).
+   * - The SiPM stimulus carries about 15 pC, because the avalanche switch stays
+       closed for 50 ns.
+     - serious
+     - The switch closes for 1 ns, so the cell recharges through R_Q with 160 uA
+       at the peak and 50 ns decay, 8 pC in all; the bench prints the charge.
+     - ``settling`` (prints ``charge_pc``), ``loop``.
+   * - The divider ratio is printed but never judged, and a 0.2 % error passes
+       every row.
+     - serious
+     - A project row holds the ratio within 0.06 % of 2 in every sample, and a
+       trim case near code 250 runs over mismatch.
+     - Project rows ``divider_ratio`` and ``trim_high_mismatch``.
+   * - The 3-sigma trim budget with the ladder term is 1.12 LSB.
+     - serious
+     - Ladder units near 900 um2 and a comparator offset near 1 mV at 3 sigma.
+     - ``trim_mid_mismatch``, ``trim_high_mismatch``, ``comparator_offset``.
+   * - Nine shifters switching together kick the limiter line, which hangs on the
+       bias core.
+     - minor
+     - Measured at a nine-bit edge; see the bias notes in ``doc/failures.md``.
+     - ``shifters``, which switches all nine together with the bias block.
+   * - A target of exactly 0.200 V at TAP raises out_of_range with a good code in
+       about half of all parts.
+     - minor
+     - The production procedure accepts a saturated end code only within half an
+       LSB of the range end.
+     - Not built yet (``trim_procedure`` on ``signoff/pending``).

@@ -30,5 +30,5 @@ XRL1 TAP l1 VSS rppd w=6u l=145u
 XRL2 l1 l2 VSS rppd w=6u l=145u
 XRL3 l2 l3 VSS rppd w=6u l=145u
 XRL4 l3 VSS VSS rppd w=6u l=145u
-XCF TAP OUT cap_cmim w=36u l=36u                               ; 1.9 pF, about the TAP load, cancels its pole
+XCF TAP OUT cap_cmim w=56u l=56u                               ; 4.6 pF, about the TAP load, cancels its pole
 .ends buffer

@@ -11,8 +11,8 @@ XMtail4 TAIL ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u          ; four units, 40 uA 
 * The pair's well is tied to VDDH, not to TAIL. The body effect raises VSG,
 * which keeps the pair saturated at TARGET = 0.20 V in the fast corner, where
 * the bias current lifts the load outputs to about 0.7 V.
-XMinp DP INP TAIL VDDH sg13_hv_pmos w=480u l=1u ng=32       ; 480 um2, wide so gm/ID is near weak inversion
-XMinn DN INN TAIL VDDH sg13_hv_pmos w=480u l=1u ng=32
+XMinp DP INP TAIL VDDH sg13_hv_pmos w=960u l=2u ng=64       ; 1920 um2, and l = 2 um halves the kit's length mismatch
+XMinn DN INN TAIL VDDH sg13_hv_pmos w=960u l=2u ng=64
 XRloadp DP VSS VSS rppd w=2u l=24u b=7                      ; about 27 kOhm, outputs near 0.55 V
 XRloadn DN VSS VSS rppd w=2u l=24u b=7
 
@@ -29,13 +29,13 @@ XMclkp CLKB CLK VDD VDD sg13_lv_pmos w=1u l=1u              ; long channel slows
 XMclkn CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=1u
 
 * STRONGARM LATCH
-XMlt TS CLKB VDD VDD sg13_lv_pmos w=4u l=0.5u              ; twice the pair, so the tail does not limit regeneration
-XMlp XP DP TS VDD sg13_lv_pmos w=2u l=0.5u                  ; 1 um2, offset divided by the preamp gain
-XMln XN DN TS VDD sg13_lv_pmos w=2u l=0.5u
-XMcp OA OB XP VDD sg13_lv_pmos w=2u l=0.5u                  ; same length as the pair for matching
-XMcn OB OA XN VDD sg13_lv_pmos w=2u l=0.5u
-XMdp OA OB VSS VSS sg13_lv_nmos w=1u l=0.5u                 ; half the PMOS width, balanced regeneration
-XMdn OB OA VSS VSS sg13_lv_nmos w=1u l=0.5u
+XMlt TS CLKB VDD VDD sg13_lv_pmos w=8u l=0.5u              ; twice the pair, so the tail does not limit regeneration
+XMlp XP DP TS VDD sg13_lv_pmos w=4u l=1u                    ; 4 um2, offset divided by the preamp gain
+XMln XN DN TS VDD sg13_lv_pmos w=4u l=1u
+XMcp OA OB XP VDD sg13_lv_pmos w=4u l=1u                    ; same size as the pair, half the offset of 1 um2
+XMcn OB OA XN VDD sg13_lv_pmos w=4u l=1u
+XMdp OA OB VSS VSS sg13_lv_nmos w=2u l=1u                   ; half the PMOS width, balanced regeneration
+XMdn OB OA VSS VSS sg13_lv_nmos w=2u l=1u
 XMrap OA CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u           ; minimum reset, resets in well under 1 ns
 XMran OB CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMrxp XP CLKB VSS VSS sg13_lv_nmos w=0.5u l=1u              ; weak reset, smaller kick at the falling edge

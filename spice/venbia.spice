@@ -5,15 +5,18 @@ XBIAS VDDH VSS vlim ibuf icmp bias
 XWLIM vlim VSS cparasitic c=150f                ; limiter line along the nine shifters
 
 * LEVEL SHIFTERS
-XLS0 VDDH VDD VSS HALF vlim h0 hb0 l0 level_shifter
-XLS1 VDDH VDD VSS CODE0 vlim h1 hb1 l1 level_shifter
-XLS2 VDDH VDD VSS CODE1 vlim h2 hb2 l2 level_shifter
-XLS3 VDDH VDD VSS CODE2 vlim h3 hb3 l3 level_shifter
-XLS4 VDDH VDD VSS CODE3 vlim h4 hb4 l4 level_shifter
-XLS5 VDDH VDD VSS CODE4 vlim h5 hb5 l5 level_shifter
-XLS6 VDDH VDD VSS CODE5 vlim h6 hb6 l6 level_shifter
-XLS7 VDDH VDD VSS CODE6 vlim h7 hb7 l7 level_shifter
-XLS8 VDDH VDD VSS CODE7 vlim h8 hb8 l8 level_shifter
+XSUP VDDH VDD VSS vlim vsw vswb switch_supply
+XWSW vsw VSS cparasitic c=150f                  ; switch driver rails along the nine shifters
+XWSWB vswb VSS cparasitic c=150f
+XLS0 VDDH VDD VSS HALF vlim vsw vswb h0 hb0 l0 level_shifter
+XLS1 VDDH VDD VSS CODE0 vlim vsw vswb h1 hb1 l1 level_shifter
+XLS2 VDDH VDD VSS CODE1 vlim vsw vswb h2 hb2 l2 level_shifter
+XLS3 VDDH VDD VSS CODE2 vlim vsw vswb h3 hb3 l3 level_shifter
+XLS4 VDDH VDD VSS CODE3 vlim vsw vswb h4 hb4 l4 level_shifter
+XLS5 VDDH VDD VSS CODE4 vlim vsw vswb h5 hb5 l5 level_shifter
+XLS6 VDDH VDD VSS CODE5 vlim vsw vswb h6 hb6 l6 level_shifter
+XLS7 VDDH VDD VSS CODE6 vlim vsw vswb h7 hb7 l7 level_shifter
+XLS8 VDDH VDD VSS CODE7 vlim vsw vswb h8 hb8 l8 level_shifter
 
 * SHIFTER TO SWITCH WIRING
 XWH0 h0 VSS cparasitic c=20f

@@ -1,9 +1,27 @@
-"""DNL, smallest step and divider ratio from a slow count through all 256 codes."""
+"""DNL, smallest step and divider ratio from the settled levels of a code sequence."""
 
 import argparse
 import bisect
+import math
 
 CODES = 256
+BITS = 8
+
+# Both sides of every carry, and the two endpoints.
+CARRY_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255)
+
+# The carry bench holds a code that it reaches by a jump of 7 LSB or more for two
+# dwells, and a repeated code is read at the end of its last dwell.
+SEQUENCES = {
+    "carry": (0, 1, 2, 3, 4, 7, 8, 15, 15, 16, 31, 31, 32, 63, 63, 64, 127, 127, 128, 255, 255),
+    "count": tuple(range(CODES)),
+}
+
+# A level is read this fraction of the dwell before the next code edge.
+READ_AHEAD = 0.01
+
+# Drift over the last quarter of a dwell above this means the level is not settled.
+SETTLED_LSB = 1e-3
 
 
 def read_waveform(path):
@@ -16,7 +34,10 @@ def read_waveform(path):
     for fields in lines[1:]:
         if len(fields) != 3:
             raise ValueError(f"{path}: expected three columns in: {' '.join(fields)}")
-        rows.append([float(value) for value in fields])
+        row = [float(value) for value in fields]
+        if not all(map(math.isfinite, row)):
+            raise ValueError(f"{path}: value that is not finite in: {' '.join(fields)}")
+        rows.append(row)
     if len(rows) < 2 or any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
         raise ValueError(f"{path}: time does not rise")
     return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
@@ -33,37 +54,100 @@ def sample(times, values, at):
     return values[index - 1] + (values[index] - values[index - 1]) * (at - t0) / (t1 - t0)
 
 
-def code_levels(times, values, start, period):
-    """Level of each code, read just before the count moves on."""
-    return [sample(times, values, start + (code + 1) * period - 0.05 * period) for code in range(CODES)]
+def code_levels(times, values, sequence, start, dwell, fraction=1 - READ_AHEAD):
+    """Level of each code of the sequence, which moves to its k-th code at start + k * dwell."""
+    if dwell <= 0:
+        raise ValueError("the dwell must be positive")
+    return {code: sample(times, values, start + (index + fraction) * dwell) for index, code in enumerate(sequence)}
 
 
-def linearity(out):
-    """Largest DNL magnitude and smallest step, both in LSB of the endpoint line."""
-    if len(out) != CODES:
-        raise ValueError(f"{len(out)} codes, expected {CODES}")
-    lsb = (out[-1] - out[0]) / (CODES - 1)
-    if lsb <= 0:
+def trailing_ones(code):
+    count = 0
+    while code & 1:
+        code >>= 1
+        count += 1
+    return count
+
+
+def count_steps(levels):
+    """All 255 steps of a record that holds every code."""
+    missing = [code for code in range(CODES) if code not in levels]
+    if missing:
+        raise ValueError(f"{len(missing)} codes missing from the count, first {missing[0]}")
+    return [levels[code + 1] - levels[code] for code in range(CODES - 1)]
+
+
+def carry_steps(levels):
+    """All 255 steps by superposition of the bit weights.
+
+    The step out of code c sets bit t and clears the t bits below it, t being the
+    number of trailing ones of c. Under superposition it equals the carry from
+    2**t - 1 to 2**t, whatever the bits above t are.
+    """
+    missing = [code for code in CARRY_CODES if code not in levels]
+    if missing:
+        raise ValueError(f"carry codes missing: {', '.join(map(str, missing))}")
+    carries = [levels[2**bit] - levels[2**bit - 1] for bit in range(BITS)]
+    return [carries[trailing_ones(code)] for code in range(CODES - 1)]
+
+
+def linearity(levels, steps):
+    """Largest DNL magnitude and smallest step, both in LSB of the line through codes 0 and 255."""
+    if len(steps) != CODES - 1:
+        raise ValueError(f"{len(steps)} steps, expected {CODES - 1}")
+    lsb = (levels[CODES - 1] - levels[0]) / (CODES - 1)
+    if not lsb > 0:
         raise ValueError("output does not rise from code 0 to code 255")
-    steps = [(high - low) / lsb for low, high in zip(out, out[1:])]
-    worst = max(steps, key=lambda step: abs(step - 1))
-    return abs(worst - 1), min(steps)
+    relative = [step / lsb for step in steps]
+    worst = max(relative, key=lambda step: abs(step - 1))
+    return abs(worst - 1), min(relative)
+
+
+def superposition_error(levels):
+    """Largest gap, in LSB, between the level below a carry and the sum of its single-bit weights."""
+    lsb = (levels[CODES - 1] - levels[0]) / (CODES - 1)
+    weights = [levels[2**bit] - levels[0] for bit in range(BITS)]
+    gaps = [levels[2**top - 1] - levels[0] - sum(weights[:top]) for top in range(2, BITS + 1)]
+    return max(abs(gap) for gap in gaps) / lsb
+
+
+def drift(times, values, sequence, start, dwell):
+    """Largest change of a level over the last quarter of its dwell, in LSB of the endpoint line."""
+    late = code_levels(times, values, sequence, start, dwell)
+    early = code_levels(times, values, sequence, start, dwell, fraction=0.75 - READ_AHEAD)
+    lsb = (late[CODES - 1] - late[0]) / (CODES - 1)
+    return max(abs(late[code] - early[code]) for code in sequence) / lsb
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform")
-    parser.add_argument("--start", type=float, required=True, help="time at which code 0 begins, s")
-    parser.add_argument("--period", type=float, required=True, help="time on each code, s")
+    parser.add_argument("--sequence", choices=sorted(SEQUENCES), required=True, help="codes in the order the bench applies them")
+    parser.add_argument("--start", type=float, required=True, help="time at which the first code begins, s")
+    parser.add_argument("--dwell", type=float, required=True, help="time on each code, s")
     args = parser.parse_args(argv)
 
     times, out, tap = read_waveform(args.waveform)
-    levels = code_levels(times, out, args.start, args.period)
-    taps = code_levels(times, tap, args.start, args.period)
-    dnl, smallest = linearity(levels)
+    sequence = SEQUENCES[args.sequence]
+    levels = code_levels(times, out, sequence, args.start, args.dwell)
+    taps = code_levels(times, tap, sequence, args.start, args.dwell)
+    moving = drift(times, out, sequence, args.start, args.dwell)
+    if moving > SETTLED_LSB:
+        raise ValueError(f"a level moves by {moving:.2g} LSB over the last quarter of its dwell")
+
+    if args.sequence == "count":
+        dnl, smallest = linearity(levels, count_steps(levels))
+    else:
+        dnl, smallest = linearity(levels, carry_steps(levels))
     print(f"dnl_lsb = {dnl:.5f}")
     print(f"min_step_lsb = {smallest:.5f}")
-    print(f"divider_ratio = {levels[-1] / taps[-1]:.6f}")
+    print(f"divider_ratio = {levels[CODES - 1] / taps[CODES - 1]:.7f}")
+    print(f"superposition_lsb = {superposition_error(levels):.5f}")
+    print(f"drift_lsb = {moving:.6f}")
+    if args.sequence == "count":
+        dnl, smallest = linearity(levels, carry_steps(levels))
+        print(f"dnl_carry_lsb = {dnl:.5f}")
+        print(f"min_step_carry_lsb = {smallest:.5f}")
 
 
 if __name__ == "__main__":

@@ -21,6 +21,13 @@ LADDER_UNIT = 20e3          # Ohm, Ru
 LADDER_UNIT_WIDTH = 3.4     # um, about 900 um2 a unit for the mid-scale step
 SWITCH_RON = 95.0           # Ohm at the slow corner, both references
 TG_PMOS_RATIO = 2           # TG PMOS width over NMOS width
+CORE_SLOW = 1.08            # V, core supply at the slow corner
+LATCH_RATIO = 3.5           # latch pull-down current over the limiter current at slow
+LIMITER_FINGERS = 10        # limiter, ten fingers of the bias reference device
+DRIVER_STAGE = 0.25e-9      # s, slowest edge of a switch driver into its load at slow
+DRIVER_WIDTHS = [1, 1.5, 2, 3, 4, 6, 8]   # um, NMOS of the swept inverters, PMOS twice as wide
+WIRE_LOAD = 20e-15          # F, shifter to switch wiring
+ROOT = Path(__file__).resolve().parents[1]
 
 GRID_UM = 0.1
 
@@ -176,6 +183,128 @@ def switch_table(folder, corner):
     return low, high
 
 
+# SHIFTER LATCH
+
+def latch_table(folder, bias_rs_l):
+    """Limiter current of the bias line and hv NMOS pull-down current per um at 1.08 V, at the slow corner."""
+    vddh = CORNERS["slow"]["vddh"]
+    body = "\n".join([
+        header("slow"),
+        f".lib {MODELS}/models/cornerCAP.lib cap_wcs",
+        f".param bias_rs_l={bias_rs_l}u",
+        f".include {ROOT}/spice/bias.spice",
+        f"Vh vddh 0 {vddh}",
+        "XBIAS vddh 0 vlim vddh vddh bias",
+        f"Vl limit 0 {vddh / 2}",
+        f"XL limit vlim vddh vddh sg13_hv_pmos w={4 * LIMITER_FINGERS}u l=1u ng={LIMITER_FINGERS}",
+        f"Vd drain 0 {vddh / 2}",
+        f"Vg gate 0 {CORE_SLOW}",
+        "XN drain gate 0 0 sg13_hv_nmos w=10u l=0.45u ng=2",
+        ".control",
+        "op",
+        "let limiter = vl#branch",
+        "let pulldown = -vd#branch/10",
+        "wrdata DATA limiter pulldown",
+        ".endc",
+    ])
+    row = ngspice(folder, "latch_slow", body)[0]
+    values = [value for index, value in enumerate(row) if index % 2 == 1]
+    if len(values) != 2 or min(values) <= 0:
+        raise RuntimeError(f"latch table: expected two positive currents, got {row}")
+    limiter, per_um = values
+    write_table(folder / "latch_slow.csv", ["quantity", "ampere"], [("limiter", limiter), ("pulldown_per_um", per_um)])
+    return limiter, per_um
+
+
+def latch_width(limiter, per_um):
+    """Pull-down width that sinks LATCH_RATIO times the limiter current, on the grid and rounded up."""
+    if limiter <= 0 or per_um <= 0:
+        raise ValueError("latch currents must be positive")
+    return math.ceil(LATCH_RATIO * limiter / per_um / GRID_UM - 1e-9) * GRID_UM
+
+
+# SWITCH DRIVERS
+
+def switch_loads(wl, wn, wp):
+    """Gate loads of each driven line: the switch of a doubled upper bit, whose source and drain sit at
+    the reference, and the gate-logic inputs that also hang on the line."""
+    return {
+        "h": [f"sg13_hv_nmos w={2 * wn:g}u l=0.45u ng=6 ref=1.35",
+              "sg13_hv_pmos w=3u l=0.45u", "sg13_hv_nmos w=0.5u l=0.45u"],
+        "hb": [f"sg13_hv_pmos w={2 * wp:g}u l=0.45u ng=12 ref=1.35"],
+        "l": [f"sg13_hv_nmos w={2 * wl:g}u l=0.45u ng=4 ref=0.2",
+              "sg13_hv_pmos w=5u l=0.45u", "sg13_hv_nmos w=1u l=0.45u"],
+    }
+
+
+def load_lines(name, node, devices):
+    lines = [f"XW{name} {node} 0 cparasitic c={WIRE_LOAD * 1e15:g}f"]
+    for index, device in enumerate(devices):
+        words = device.split()
+        ref = [word for word in words if word.startswith("ref=")]
+        words = [word for word in words if not word.startswith("ref=")]
+        pmos = words[0].endswith("pmos")
+        if ref:
+            rail = f"r{name}{index}"
+            lines.append(f"V{rail} {rail} 0 {ref[0][4:]}")
+            bulk = "vddh" if pmos else "0"
+            lines.append(f"XL{name}{index} {rail} {node} {rail} {bulk} {' '.join(words)}")
+        else:
+            rail = "vddh" if pmos else "0"
+            lines.append(f"XL{name}{index} {rail} {node} {rail} {rail} {' '.join(words)}")
+    return lines
+
+
+def driver_table(folder, switch_widths, extra=None):
+    """Slowest edge of an hv inverter into each switch line against its NMOS width, at the slow corner."""
+    vddh = CORNERS["slow"]["vddh"]
+    loads = switch_loads(*switch_widths)
+    for name, devices in (extra or {}).items():
+        loads[name] = loads[name] + devices
+    body = [header("slow"), f".lib {MODELS}/models/cornerCAP.lib cap_wcs", f"Vh vddh 0 {vddh}",
+            f"Vin in 0 pulse(0 {vddh} 1n 100p 100p 5n 10n)"]
+    names = []
+    for name, devices in loads.items():
+        for width in DRIVER_WIDTHS:
+            node = f"{name}_{str(width).replace('.', 'p')}"
+            body += [f"XP{node} {node} in vddh vddh sg13_hv_pmos w={2 * width}u l=0.45u",
+                     f"XN{node} {node} in 0 0 sg13_hv_nmos w={width}u l=0.45u"]
+            body += load_lines(node, node, devices)
+            names.append((name, width, node))
+    body += [".control", "tran 5p 11n"]
+    for name, width, node in names:
+        body += [f"meas tran rise_{node} trig v(in) val={vddh / 2} fall=1 targ v({node}) val={vddh / 2} rise=1",
+                 f"meas tran fall_{node} trig v(in) val={vddh / 2} rise=1 targ v({node}) val={vddh / 2} fall=1"]
+    body += ["wrdata DATA " + " ".join(f"rise_{node} fall_{node}" for _, _, node in names), ".endc"]
+    row = ngspice(folder, "driver_slow", "\n".join(body))[0]
+    values = [value for index, value in enumerate(row) if index % 2 == 1]
+    if len(values) != 2 * len(names):
+        raise RuntimeError(f"driver table: {len(values)} delays for {len(names)} inverters")
+    table = {}
+    rows = []
+    for (name, width, _), rise, fall in zip(names, values[0::2], values[1::2]):
+        if rise <= 0 or fall <= 0:
+            raise RuntimeError(f"driver table: no edge from the {width} um inverter into {name}")
+        table.setdefault(name, []).append((width, max(rise, fall)))
+        rows.append((name, width, rise, fall))
+    write_table(folder / "driver_slow.csv", ["line", "nmos_um", "rise_s", "fall_s"], rows)
+    return table
+
+
+def driver_width(curve, target=DRIVER_STAGE):
+    """Narrowest NMOS width whose slowest edge meets the target, interpolated in 1/width and rounded up."""
+    curve = sorted(curve)
+    if not curve:
+        raise ValueError("empty delay table")
+    if curve[0][1] <= target:
+        return curve[0][0]
+    for (w0, d0), (w1, d1) in zip(curve, curve[1:]):
+        if d0 > target >= d1:
+            inverse = 1 / w0 + (1 / w1 - 1 / w0) * (d0 - target) / (d0 - d1)
+            return math.ceil(1 / inverse / GRID_UM - 1e-9) * GRID_UM
+    raise ValueError(f"no width in the table reaches {target:g} s (widest gives {curve[-1][1]:g} s)")
+
+
 def grid(value_um):
     return round(round(value_um / GRID_UM) * GRID_UM, 1)
 
@@ -200,12 +329,26 @@ def main(argv=None):
     ladder_wn = grid(10 * high / SWITCH_RON)
     ladder_wp = grid(TG_PMOS_RATIO * ladder_wn)
 
+    limiter, per_um = latch_table(folder, bias_rs_l)
+    latch_wn = round(latch_width(limiter, per_um), 1)
+
+    # The H driver's input is part of the HB line, so HB is sized once H is known.
+    switches = (ladder_wl, ladder_wn, ladder_wp)
+    table = driver_table(folder, switches)
+    h_wn = round(driver_width(table["h"]), 1)
+    l_wn = round(driver_width(table["l"]), 1)
+    h_input = [f"sg13_hv_pmos w={2 * h_wn:g}u l=0.45u", f"sg13_hv_nmos w={h_wn:g}u l=0.45u"]
+    table = driver_table(folder, switches, {"hb": h_input})
+    hb_wn = round(driver_width(table["hb"]), 1)
+
     Path(args.out).write_text(
         "* Generated by tools/size.py from the tables in build/size (make size); edit the script, not this file.\n"
         f".param bias_rs_l={bias_rs_l}u\n"
-        f".param ladder_ru_w={LADDER_UNIT_WIDTH}u ladder_ru_l={ladder_ru_l}u ladder_wl={ladder_wl}u ladder_wn={ladder_wn}u ladder_wp={ladder_wp}u\n")
+        f".param ladder_ru_w={LADDER_UNIT_WIDTH}u ladder_ru_l={ladder_ru_l}u ladder_wl={ladder_wl}u ladder_wn={ladder_wn}u ladder_wp={ladder_wp}u\n"
+        f".param ls_latch_wn={latch_wn:g}u ls_h_wn={h_wn:g}u ls_h_wp={2 * h_wn:g}u ls_hb_wn={hb_wn:g}u ls_hb_wp={2 * hb_wn:g}u "
+        f"ls_l_wn={l_wn:g}u ls_l_wp={2 * l_wn:g}u\n")
     print(f"bias RS {bias_rs / 1e3:.2f} kOhm, ladder Ru {LADDER_UNIT / 1e3:.1f} kOhm, "
-          f"switch Ron at 10 um {low:.0f} and {high:.0f} Ohm at slow")
+          f"switch Ron at 10 um {low:.0f} and {high:.0f} Ohm at slow, limiter {limiter * 1e6:.0f} uA at slow")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,33 @@
+Venbia trim near the top of the range, one search over mismatch
+
+.include $ROOT/spice/venbia.spice
+.include $ROOT/benches/sipm.sp
+.include $ROOT/benches/trim_logic.sp
+.include $ROOT/benches/supplies.sp
+.include $ROOT/benches/channel_rig.sp
+
+* The target lies 0.45 LSB above code 250 of the nominal transfer, so the
+* rounding alone leaves 0.45 LSB, and the divider ratio, the ladder's upper
+* weights and the comparator offset add to it in each sample.
+.param lsb_tap=4.4921875m
+.param target={0.2+(250+0.45)*lsb_tap}
+
+Vtarget target_src 0 {target}
+Xchannel target_src out done busy out_of_range tap half channel_rig
+
+.save v(out) v(target_src) v(done) v(out_of_range)
+
+* The search starts at 20 us and ends about 90 us later.
+.control
+set num_threads=1
+tran 20n 116u
+let lsb = 2*4.4921875e-3
+meas tran target find v(target_src) at=114u
+meas tran final find v(out) at=114u
+meas tran held_done find v(done) at=114u
+meas tran range find v(out_of_range) at=114u
+echo "target $&target V, output $&final V, done $&held_done V, out of range $&range V"
+let error = (final-2*target)/lsb
+echo "error_lsb = $&error"
+.endc
+.end

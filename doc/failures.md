@@ -94,22 +94,106 @@ capacitor on each rail of the bias loop was added, since the loop had no dominan
 pole of its own, but it did not remove the stops. The comparator bench now limits
 its step to 10 ns.
 
-## Shifter overlap during the supply ramp (open)
+## Shifter overlap and reference-pad burst during power-up
 
-In about 5 % of the slow-corner mismatch samples at VDDH = 3.0 V, shifter 0 turns on
-both switches of its leg for about 0.4 ns while the supplies ramp, near VDDH = 1.8 V.
-Both sides of the break-before-make gating start from the all-off state at the same
-moment, and each still sees the other's switch gate low. About 0.13 mA flows from
-VREFH. The gating needs a latch-resolved condition with skewed thresholds, so that
-only one side can leave the all-off state. This is not fixed yet and the shifters
-row is listed as pending.
+In about 5 % of the slow-corner mismatch samples at VDDH = 3.0 V, shifter 0 turned on
+both switches of its leg for about 0.4 ns while the supplies ramped, and the startup
+bench drew up to 2.8 mA from a reference pad. Most of that peak was not a short from
+VREFH to VREFL. When VDD came up after VDDH, eight legs that had floated near 1.2 V
+connected to VREFL at once and dumped their charge (VREFL 3.07 mA, VREFH 44 uA), so
+holding the switches open and then releasing them would only have moved the burst.
+The switch drivers now take their supply from two rails made by `switch_supply`,
+which holds every switch open until VDD and VDDH are valid and then ramps the rails
+in about 1 us, so the legs connect slowly. The peak is 14 to 26 uA at every corner,
+most of it the static ladder current.
+
+Two detector faults were met on the way. The VDDH diode chain (w = 1 um, l = 2 um)
+gave only 0.49 V at slow and 3.0 V, and the hysteresis device (l = 4 um, about 6 uA)
+held SENSE at 2.0 V with VDD at 1.08 V, so the rails never came up. Wider diodes with
+a longer load, and an l = 40 um hysteresis device, fixed both.
+
+## Floating stack nodes and the operating point
+
+The operating point of the whole macro failed without a shunt at the typical corner
+(gmin stepping, source stepping and the transient fallback all gave up), while the
+same macro with ideal levels in place of the shifters converged. A 10 fS shunt on
+every node was enough, and comparing the operating points with 1 pS and 10 fS shunts
+showed the nodes whose voltage the shunt set: gh1 and gh2, inside the series PMOS
+stack of every shifter's break-before-make gate. With a high and L high both stack
+devices are off, and the kit's PSP models stamp no gmin across their junctions, so
+the node has no DC path at all. A small NMOS from each stack node to VSS, driven by
+the gate of the PMOS above it, now holds the node in every state without static
+current. The loop and noise benches run without a shunt at typ and fast.
+
+At the slow corner, with `switch_supply` in place, the operating point of the loop
+and noise benches still fails, with KLU and with Sparse, and with pseudo-transient
+continuation (`optran`) too. This is open and listed.
+
+## Timestep too small
+
+The stops seen in the first channel had three causes.
+
+- The 100 nF pin capacitor of the bench supplies. Once the step shrank at a fast
+  edge, C/h on the supply node swamped every device current by more than Newton's
+  current tolerance can resolve, so the step kept shrinking ("trouble with node
+  vddh"). The pins now carry 1 nF of on-chip decoupling.
+- The Sparse 1.3 solver. Matrix factorisation took 150 of 195 s of a slow-corner
+  channel run, and a different pivot order let some runs through and stopped others.
+  Every transient now uses KLU (the slow channel takes 423 s instead of over 34 min),
+  and the noise deck selects Sparse again, because KLU does not run .noise.
+- The d_cosim output bridges at 100 ps edges into the kit buffers. At 500 ps the fast
+  channel run finishes; the kit buffers still make the edges at the macro pins.
+
+Two classes remain. During a slow supply ramp the nine shifters, identical in a
+nominal run, pass through their undefined region together, and at slow with 1 ms
+ramps the startup bench stops near VDDH = 1.3 V with every shifter's gh node moving
+in step. The comparator bench and the linearity bench use trapezoidal integration,
+with which their runs finish (the comparator stopped at an SR-latch flip with gear,
+whatever the solver, and trap agrees with gear within 0.043 mV on the other samples).
+
+## SiPM bias filter not settled when the cells fire
+
+The settling bench ramped the SiPM bias with the macro supplies and fired at 20 us,
+but the 1 kOhm and 10 nF cathode filter needs about 60 us, so the cells sat below
+breakdown and delivered 0.4 to 1 pC instead of 8 pC. The bias is now up from the
+start, and the bench prints the delivered charge (8.05 pC at typ).
+
+## Start-up bench that could not fail
+
+The startup figure compared the bias current with 0.9 of its own final value and
+clamped a negative time to zero, so a bias that never started read 0 us. A case now
+fails unless the final current lies in 5 to 20 uA (the beta multiplier's spread over
+rppd wcs and bcs and mobility at -40 and 85 C is 0.58 to 1.57 times 10 uA), a case
+starts from the zero-current state with the supplies up, and a missing crossing or a
+run that stops early is a failure. An operating point with `.ic` on VBN and VBP
+failed for the whole macro, and the transient fallback ignored the `.ic`, so two
+bench transistors hold VBN at VSS and VBP at VDDH and let go at 15 us.
+
+## Comparator offset sigma of 0.57 mV
+
+Groups of ten samples with mismatch on one group of devices at a time gave 0.39 mV
+from the preamp pair, 0.29 mV from the latch input pair, 0.25 mV from the rest of the
+latch and 0.07 mV from the loads. The kit's 3 nm length mismatch is not scaled by
+area, and at l = 1 um it alone gave about 0.25 mV. A 960 um by 2 um pair and 4 um2
+latch devices give 0.33 mV. The tap load rose from 1.12 to 3.75 pF, so the divider's
+cancelling capacitor went from 1.9 to 4.6 pF.
 
 ## Linearity by operating point
 
 The plan takes the 256 codes by operating point. A DC sweep loses the shifter latches
-at the first code step, and separate operating points fail at some codes (code 19 at
-typical) even with source stepping, with the transient fallback stopping at "timestep
-too small". The linearity bench therefore counts through the codes in a transient,
-1 us a code, and reads each code 50 ns before the next. The count settles slowly: at
-0.5 us a code the mid-scale DNL read 0.066 LSB, at 1 us 0.094 LSB, and operating points
-at codes 127 and 128 gave 0.104 LSB. The figure is therefore about 0.01 LSB optimistic.
+at the first code step, and separate operating points failed at some codes (code 19
+at typical). A transient count at 1 us a code read mid-scale about 0.01 LSB low,
+because it was not settled. The linearity bench now holds the codes on both sides of
+each carry (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255), 2 us each and
+4 us after a jump of 7 LSB or more, and builds every step from the carries. A probe
+holding codes for 30 us gave settling to 0.001 LSB in 0.70 us (one LSB) to 2.21 us
+(127 LSB) at typ. The post fails a run whose level moves by more than 0.001 LSB over
+the last quarter of a dwell. VDD comes up before VDDH in this bench, because with both
+ramped together the slow run stopped while the nine latches settled together.
+
+The full 256-code count (`make linearity-full`) stopped at bit-0 edges with the 100 nF
+supply pins, so its comparison with the carry codes is not made yet. Over the codes it
+reached (0 to 88 and 0 to 68 in two samples) it gave exactly the carry figures, but
+single steps differ by up to 0.044 LSB from the superposition of the carries (the bit-0
+step at 62 to 63 against 0 to 1), so the sections interact and the carry estimate is
+not exact.
