@@ -1,8 +1,9 @@
 Comparator offset, preamplifier gain and kickback
 
-* Trapezoidal integration: with gear, mismatch sample 20 stops at the SR
-* latch flip of its first near-threshold trial, with Sparse and KLU alike.
-.option method=trap
+* Trapezoidal integration with Sparse: with gear, mismatch sample 20 stops at
+* the SR latch flip of its first near-threshold trial, with Sparse and KLU
+* alike, and with trap and KLU sample 11 stops at the same flip.
+.option method=trap sparse
 
 * SUPPLIES
 Vvddh vddh 0 {vddh}

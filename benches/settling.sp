@@ -60,7 +60,13 @@ xdac255 vddh vdd 0 refh255 refl255 high255 high255 high255 high255 high255 high2
 Vbias255 bias255 0 {24.5+overvoltage+2*vrefh}
 xsipm255 out255 bias255 fire sipm
 
-.tran 5n {fire_at+window}
+* The run starts from the true state at t = 0, every macro node at zero and the
+* SiPM cathodes at their bias. An operating point with the supplies at zero has
+* no solution at -40 C, where the MOS channels at zero bias leave some nodes
+* without a DC path.
+.ic v(xsipm0.cathode)={24.5+overvoltage+2*vrefl} v(xsipm128.cathode)={24.5+overvoltage+vrefl+vrefh}
++ v(xsipm255.cathode)={24.5+overvoltage+2*vrefh}
+.tran 5n {fire_at+window} uic
 
 .control
 set num_threads=1

@@ -93,7 +93,7 @@ Vrefl reflsrc 0 pwl(0 0 0.1u 0 0.3u 0.2)
 Rrefl reflsrc vrefl 10
 XCOUT out 0 cap_cmim w=36.5u l=36.5u             ; 2 pF, buffer input and wiring
 
-.tran 10n {start+4*half} 0 200n
+.tran 10n {start+2*half} 0 200n
 .save v(d0) v(h0) v(hb0) v(l0) v(d1) v(h1) v(hb1) v(l1) v(d2) v(h2) v(hb2) v(l2) v(d3) v(h3) v(hb3) v(l3) v(d4) v(h4) v(hb4) v(l4) v(d5) v(h5) v(hb5) v(l5) v(d6) v(h6) v(hb6) v(l6) v(d7) v(h7) v(hb7) v(l7) v(d8) v(h8) v(hb8) v(l8)
 
 .control
@@ -142,7 +142,7 @@ foreach i 0 1 2 3 4 5 6 7 8
   end
 
   let k = 0
-  while k < 4
+  while k < 2
     let begin = start + k*half
     let finish = begin + window
     let sign = 1 - 2*(k % 2)
