@@ -81,7 +81,7 @@ foreach case 1 2 3 4 5
     alterparam high_delay=0
     alterparam core_delay=1m
     set release = 1.000001e-3
-    set step = 2e-6
+    set step = 200e-9
     set stop = 2.02e-3
   end
   if $case eq 5
@@ -91,7 +91,7 @@ foreach case 1 2 3 4 5
     alterparam high_delay=1m
     alterparam core_delay=0
     set release = 2.000001e-3
-    set step = 2e-6
+    set step = 200e-9
     set stop = 2.02e-3
   end
   reset
