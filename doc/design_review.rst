@@ -110,14 +110,17 @@ form.
        sample), and 10 GOhm shunts and 10 ns step limits keep others alive.
      - serious
      - KLU for every transient (the matrix factorisation took 80 % of the Sparse
-       run time), 500 ps edges at the d_cosim output bridges, the shifters' switch
-       drive held off until both supplies are valid, and no shunt or step limit.
+       run time), 1 nF in place of 100 nF at the bench supply pins, 500 ps edges at
+       the d_cosim output bridges, stack nodes that never float, operating-point
+       guesses in the loop and noise benches, and no shunt or step limit. The 1 ms
+       ramps of the startup bench keep 200 ns steps, which stays listed.
      - Every run of every bench finishing at every corner and sample.
    * - The whole sign-off costs 411 CPU-minutes, about 205 minutes on two cores.
      - serious
-     - KLU, linearity from the carry codes at settled levels, a shorter shifters
-       run, shorter start-up ramps.
-     - The CPU time of each bench, from its run logs, in the closing record.
+     - KLU, linearity from the carry codes at settled levels, two shifter edges in
+       place of four. The whole run is still about 185 CPU-minutes against 170,
+       which stays listed.
+     - The CPU time of each bench, from its run logs.
    * - The shifters bench reads final levels from the points in the last 1 ns of a
        window, which is empty in half the edges, so any level passes.
      - serious
@@ -156,7 +159,9 @@ form.
    * - Nine shifters switching together kick the limiter line, which hangs on the
        bias core.
      - minor
-     - Measured at a nine-bit edge; see the bias notes in ``doc/failures.md``.
+     - Measured at a nine-bit edge with the bias, the nine shifters and the ladder:
+       IBUF and ICMP dip by 0.07 to 0.08 % for about 1 ns (VLIM by 90 to 141 mV,
+       VBN by 0.1 to 0.2 mV), so the line is not isolated.
      - ``shifters``, which switches all nine together with the bias block.
    * - A target of exactly 0.200 V at TAP raises out_of_range with a good code in
        about half of all parts.

@@ -12,7 +12,8 @@ break-before-make switch drive carry it into the 3.3 V domain.
  CODE[7:0], HALF (VDD)                    VREFH 1.35 V   VREFL 0.20 V
         |                                      |              |
  [9 level shifters] --H, HB, L (VDDH)--> [R-2R ladder, 9 sections, hv TG switches]
-        ^                                      | VLAD = 0.20 .. 1.35 V
+        ^  ^                                   | VLAD = 0.20 .. 1.35 V
+        |  +-- VSW, VSWB [switch supply: rails held off until VDD and VDDH are valid]
         | VLIM                          [Miller buffer, PMOS in, G = 2] ---+--> OUT (SiPM anode)
         |                                      ^                           |
         |                                      +-- TAP = OUT/2 -- [rppd divider]
@@ -23,42 +24,62 @@ break-before-make switch drive carry it into the 3.3 V domain.
 
 ## Results
 
-All figures are from the schematic (transistors with estimated wire loads), from one
-`signoff run signoff/venbia.toml` on commit cebf0b5 (2026-12-22). Nothing is drawn or
-extracted yet. Rows that are not met stand in `signoff/pending` with their reasons.
+The ladder figures come from its extracted layout (capacitance only), and everything
+else from the schematic with estimated wire loads. Unless a row says otherwise, the
+figures are from one `signoff run signoff/venbia.toml` on 2026-12-23 (06:20 to 07:20),
+on the working tree that became commit 4dfca58 less its settling-bench change, and
+the rows marked with a note were taken again with `signoff sim` after the bench fixes
+that followed it. Rows that are not met
+stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Zero error, code 0 | within 20 mV | 0.12 mV | 0.08 mV | 0.16 mV | met |
+| Zero error, code 0 | within 20 mV | 0.12 mV | 0.07 mV | 0.16 mV | met |
 | Full-scale error, code 255 | within 20 mV | 0.43 mV | 0.45 mV | 0.40 mV | met |
-| DNL, 20 mismatch samples | 0.5 LSB | 0.067 to 0.191 LSB in 13 samples | | | pending, 7 runs stop early |
-| Smallest step, 20 samples | above 0 | 0.809 to 0.933 LSB in 13 samples | | | pending, 7 runs stop early |
-| Shifter failures, 200 samples | 0 | | 8 of 199 at 3.0 V, 0 of 200 at 3.6 V | | pending |
-| Shifter delay, 200 samples | 5 ns | | 1.84 ns (3.0 V), 1.73 ns (3.6 V) | | pending, 1 run stops early |
-| Settling after the 8 pC pulse | 2 us (1 us stretch) | 0.71 us | 0.82 us | 0.59 us | met |
-| Buffer phase margin | 55 deg | 76.9 deg | no operating point | 74.5 deg | pending |
-| Bias start-up | 10 us | 0 us | 0 us | 0 us | met |
+| DNL, 20 mismatch samples | 0.5 LSB (stretch 0.25) | 0.050 to 0.202 LSB | | | met |
+| Smallest step, 20 samples | above 0 | 0.798 to 0.950 LSB | | | met |
+| Divider ratio, 20 samples (project row) | 2 within 0.06 % | 1.99930 to 2.00040 | | | met |
+| Shifter failures, 200 samples | 0 | | 0 at 3.0 V and at 3.6 V | | met |
+| Shifter delay, 200 samples | 5 ns | | 1.92 to 2.00 ns (3.0 V), 1.83 to 1.90 ns (3.6 V) | | met |
+| Settling after the 8 pC pulse (1) | 2 us (1 us stretch) | 0.60 us | 0.68 us | 0.53 us | met |
+| Buffer phase margin (2) | 55 deg | 78.2 deg | 79.8 deg | 75.5 deg | met |
+| Bias start-up (3) | 10 us | 0.08 us | 0.11 us | 0.06 us | met |
+| Peak reference-pad current at power-up (3, project row) | 100 uA | 25 uA | 23 uA | 26 uA | met |
 | Trim error, typical corner | within 1 LSB | 0.24 LSB | | | met |
-| Trim error, every corner | within 1 LSB | 0.24 LSB | -0.26 LSB | run stops early | pending |
-| Comparator offset, 20 samples | within 2 mV | -1.06 to +0.84 mV | -0.006 mV (nominal) | -0.006 mV (nominal) | met |
-| Output noise, 10 kHz to 100 MHz (.noise estimate) | 250 uV | 98 uV | 84 uV | 110 uV | met |
-| Idle current | 500 uA | 402 uA | | | met |
-| Mid-scale trim, 5 samples (project row) | within 1 LSB | -0.54 to +0.58 LSB in 4 samples | | | pending, 1 run stops early |
+| Trim error, every corner | within 1 LSB | 0.24 LSB | -0.26 LSB | 0.25 LSB | met |
+| Mid-scale trim, 5 samples (project row) | within 1 LSB | -0.49 to +0.49 LSB | | | met |
+| Trim near code 250, 5 samples (project row) | within 1 LSB | -0.44 to +0.57 LSB | | | met |
+| Comparator offset, 20 samples (4) | within 2 mV | -0.45 to +0.69 mV | | | met |
+| Output noise, 10 kHz to 100 MHz (2, .noise estimate) | 250 uV | 94 uV | 81 uV | 135 uV | met |
+| Idle current | 500 uA | 408 uA | | | met |
 | Logic bench, reset test | 0, 0 | 0, 0 | | | met |
+| Ladder alone, carry step 127 to 128 (`signoff/ladder.toml`) | 0.5 to 1.5 LSB | 0.908 LSB | 0.914 LSB | 0.898 LSB | met |
+| Ladder alone, carry settling to 0.05 LSB | 500 ns | 94 ns | 101 ns | 86 ns | met |
 | Model agreement, logic slack and routing | | | | | not built |
 
-Startup counts from the end of the VDDH ramp, and the bias is within 10 % of its final
-current before the ramp ends in all four supply sequences. The peak reference-pad
-current during power-up is 2.8 mA (slow, 10 us ramps, VDDH first).
+(1) `signoff sim ... settling`, 2026-12-23 after commit 4dfca58, with the SiPM bias up
+from the start; the bench delivered 8.05 pC. (2) `signoff sim ... loop` and `noise`
+after commit 4dfca58, with operating-point guesses and no shunt. (3) `signoff sim ...
+startup` with 200 ns steps in the 1 ms ramps, both orders, 10 us and 1 ms ramps and a
+start from the zero-current state. (4) `signoff sim ... comparator --samples 20`,
+sigma 0.33 mV, with Sparse.
 
-The trim search ends within 0.3 LSB of the target at typical for the four targets of
-the channel bench (code 100 + 0.3 LSB: -0.23, code 180 + 0.7 LSB: +0.24, code 60 - 0.02
-LSB: +0.11, code 140 + 0.02 LSB: -0.05).
+The comparator offset sigma of 0.33 mV, the ladder units of 891 um2 and the divider
+spread above put the 3-sigma trim budget at 0.5 LSB of rounding, 0.05 LSB of
+settling, and the root sum of squares of the ladder (0.23 LSB), the comparator (0.22
+LSB) and the divider (0.18 LSB), which is 0.92 LSB.
+
+The switch drivers of every shifter take their supply from `switch_supply`, which
+holds every ladder switch open until VDD and VDDH are valid and then ramps the rails
+in about 1 us. It releases at a core supply of 0.875 V at slow (0.811 V typical,
+0.751 V fast), so the lowest core supply at which the shifters work is at least that.
+The 200-sample low-supply sweep (`make mc-shifter`) is not run yet.
 
 ## Use
 
 Everything runs on a machine with the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45,
-Icarus Verilog and `signoff` on the path.
+Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`) and `signoff` on the path;
+`.ci/run` installs pytest and gdstk into `build/venv`.
 
 ```
 make sim                          # the whole channel at typical in ngspice
@@ -66,8 +87,8 @@ make sim CORNER=slow TEMP=-40     # another corner
 make test                         # what CI runs
 ```
 
-`make test` runs the Python tests, prints `signoff/pending` and runs
-`signoff run signoff/venbia.toml` whole. `signoff` is the sign-off tool this project
+`make test` draws the ladder, runs the Python tests, prints `signoff/pending` and runs
+`signoff run signoff/ladder.toml` and `signoff run signoff/venbia.toml` whole. `signoff` is the sign-off tool this project
 needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is on the pending list.
 
@@ -79,7 +100,9 @@ Other targets:
 | `make rtl` | Compiles `rtl/venbia_trim.sv` for the d_cosim runs |
 | `make logic` | Runs the search bench (`failures`) and the reset test (`unknown_outputs`) in Icarus |
 | `make mc-shifter SEEDS=200 VDD=1.08` | Level-shifter Monte Carlo at the slow corner, both ends of VDDH |
-| `make layout`, `make trim` | Not built yet (see `signoff/pending`) |
+| `make layout` | Draws the ladder and its switches (`tools/ladder_layout.py`, kit PCells) into `build/layout/ladder.gds` and extracts it; `make picture` redraws `doc/ladder_layout.png` |
+| `make linearity-full CORNER=typ` | All 256 codes and the carry codes on the same two mismatch samples, outside CI |
+| `make trim` | Not built yet (see `signoff/pending`) |
 
 ## Ports
 
