@@ -136,6 +136,12 @@ foreach case 1 2 3 4 5
   let pad = 1e3*max(vecmax(abs(v.xsupplies.vrefh#branch)), vecmax(abs(v.xsupplies.vrefl#branch)))
   echo "peak_reference_ma = $&pad"
   destroy all
+
+  * A failed case already fails the row, and the later cases need a bias that
+  * starts, so they are not run.
+  if $startup eq 999
+    break
+  end
 end
 .endc
 .end

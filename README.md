@@ -25,12 +25,10 @@ break-before-make switch drive carry it into the 3.3 V domain.
 ## Results
 
 The ladder figures come from its extracted layout (capacitance only), and everything
-else from the schematic with estimated wire loads. Unless a row says otherwise, the
-figures are from one `signoff run signoff/venbia.toml` on 2026-12-23 (06:20 to 07:20),
-on the working tree that became commit 4dfca58 less its settling-bench change, and
-the rows marked with a note were taken again with `signoff sim` after the bench fixes
-that followed it. Rows that are not met
-stand in `signoff/pending` with their reasons.
+else from the schematic with estimated wire loads. All figures are from the sign-off
+run inside `.ci/run` on a clean clone of commit 11b7372 (2026-12-23, 07:31 to 08:00),
+where every row met except the model and flow rows, which are not built. Rows that are
+not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -57,12 +55,9 @@ stand in `signoff/pending` with their reasons.
 | Ladder alone, carry settling to 0.05 LSB | 500 ns | 94 ns | 101 ns | 86 ns | met |
 | Model agreement, logic slack and routing | | | | | not built |
 
-(1) `signoff sim ... settling`, 2026-12-23 after commit 4dfca58, with the SiPM bias up
-from the start; the bench delivered 8.05 pC. (2) `signoff sim ... loop` and `noise`
-after commit 4dfca58, with operating-point guesses and no shunt. (3) `signoff sim ...
-startup` with 200 ns steps in the 1 ms ramps, both orders, 10 us and 1 ms ramps and a
-start from the zero-current state. (4) `signoff sim ... comparator --samples 20`,
-sigma 0.33 mV, with Sparse.
+(1) The bench delivered 8.05 pC. (2) No shunt; the loop and noise decks give the
+operating point guesses (`.nodeset`) from a ramped transient. (3) Both supply orders,
+10 us and 1 ms ramps, and a start from the zero-current state. (4) Sigma 0.33 mV.
 
 The comparator offset sigma of 0.33 mV, the ladder units of 891 um2 and the divider
 spread above put the 3-sigma trim budget at 0.5 LSB of rounding, 0.05 LSB of
