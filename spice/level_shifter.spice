@@ -31,15 +31,15 @@ XGHN1 gh a VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XGHN2 gh L VSS VSS sg13_hv_nmos w=1u l=0.45u
 XGHN3 gh bb VSS VSS sg13_hv_nmos w=2u l=0.45u
 XGHK1 gh1 a VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; stack nodes never float, or the PSP models leave them without a DC path
-XGHK2 gh2 L VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XGHK2 gh2 L VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; minimum size, it only holds the node
 XGLP1 gl1 b VDDH VDDH sg13_hv_pmos w=3u l=0.45u
 XGLP2 gl2 H gl1 VDDH sg13_hv_pmos w=3u l=0.45u
 XGLP3 gl ab gl2 VDDH sg13_hv_pmos w=3u l=0.45u
 XGLN1 gl b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XGLN2 gl H VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XGLN3 gl ab VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-XGLK1 gl1 b VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-XGLK2 gl2 H VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XGLK1 gl1 b VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; minimum size, it only holds the node
+XGLK2 gl2 H VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; minimum size, it only holds the node
 
 * SWITCH DRIVERS
 * The make edges (H and L rising, HB falling) run from the VSW and VSWB

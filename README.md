@@ -26,8 +26,10 @@ break-before-make switch drive carry it into the 3.3 V domain.
 
 The ladder figures come from its extracted layout (capacitance only), and everything
 else from the schematic with estimated wire loads. All figures are from the sign-off
-run inside `.ci/run` on a clean clone of commit 11b7372 (2026-12-23, 07:31 to 08:00),
-where every row met except the model and flow rows, which are not built. Rows that are
+run inside `.ci/run` on a clean clone of commit e2f844a (2026-12-23, 08:04 to 08:26,
+SIGNOFF OPEN), where every row met except the model and flow rows, which are not
+built. That run took 164 CPU-minutes and 22 minutes on 8 cores, of which the 400
+shifter runs took 83 CPU-minutes and the three channel runs 21. Rows that are
 not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Status |

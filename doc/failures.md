@@ -42,8 +42,12 @@ run that reaches its last window overwrites them.
 
 ## Shifters bench run time
 
-A 1 us supply ramp took 630 of 1450 time points at slow. The ramp is now 0.2 us and
-the toggles start at 3 us.
+A 1 us supply ramp took 630 of 1450 time points at slow, so the ramp is 0.2 us. With
+the switch supply and the extracted ladder a run took 15 CPU-s with KLU (46 s with
+Sparse, whose fill-in grew with the shared driver rails), and the four edges took 674
+of 1453 time points. The bench now toggles twice (rise and fall) from 2.5 us, once the
+rails are up at slow, for about 12.5 CPU-s a run. The 400 runs are still the largest
+share of the sign-off.
 
 ## Buffer open-loop gain short of 80 dB
 
