@@ -288,3 +288,20 @@ reached (0 to 88 and 0 to 68 in two samples) it gave exactly the carry figures, 
 single steps differ by up to 0.044 LSB from the superposition of the carries (the bit-0
 step at 62 to 63 against 0 to 1), so the sections interact and the carry estimate is
 not exact.
+
+## Ladder layout
+
+The first DRC run found metal off the 5 nm grid, because floating-point coordinates
+were written as they came; every rectangle is now snapped to 5 nm. The channel tracks
+then broke M3.b where two nets shared a track, because the packing did not count the
+stub half-widths; it now keeps the stub width plus 0.8 um between spans. The ladder
+bench's settling figure first came out at -1802 ns, because `>` inside a control
+`let` redirects to a file; it uses `gt`.
+
+## Fault not caught after a stopped case
+
+With the start-up injector open, the startup bench printed 999 at typ and fast, but at
+slow a later 1 ms case stopped with "timestep too small", so the row had an error in
+place of a failure and the fault counted as not caught. The bench now stops after the
+first failed case, because the row already fails and the later cases need a bias that
+starts.
