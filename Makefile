@@ -2,7 +2,6 @@ CONFIG  := signoff/venbia.toml
 CORNER  ?= typ
 TEMP    ?=
 SEEDS   ?= 200
-JOBS    ?= $(shell nproc)
 VDD     ?= 1.08
 PYTHON  ?= python3
 WORK    := build/work
@@ -49,11 +48,10 @@ sim: rtl
 	signoff sim $(CONFIG) channel --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --out $(WORK)/sim -j 1
 
 mc-shifter:
-	signoff sim $(CONFIG) shifters --corner slow --samples $(SEEDS) --at vdd=$(VDD) --at vddh=3.0,3.6 --out $(WORK)/mc-shifter-$(VDD) -j $(JOBS)
+	signoff sim $(CONFIG) shifters --corner slow --samples $(SEEDS) --at vdd=$(VDD) --at vddh=3.0,3.6 --out $(WORK)/mc-shifter -j $$(nproc)
 
 # LINEARITY, ALL 256 CODES
-# Outside CI: every code from its own operating point, and the carry bench, on the
-# same two mismatch samples.
+# Outside CI: the count and the carry codes on the same two mismatch samples.
 linearity-full:
 	signoff sim $(CONFIG) linearity linearity_full --corner $(CORNER) --samples 2 --out $(WORK)/linearity-full-$(CORNER) -j 2
 	@grep -H . $(WORK)/linearity-full-$(CORNER)/spec/linearity*/*/post.log

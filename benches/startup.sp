@@ -44,8 +44,6 @@ set num_threads=1
 foreach case 1 2 3 4 5
 
   * CASE SETTINGS
-  * The 1 ms ramps take 200 ns steps, 1/50 of the 10 us limit. With 2 us steps
-  * both stop at slow when switch_supply releases (doc/failures.md).
   if $case eq 1
     echo "zero-current state, supplies up"
     alterparam hold=1

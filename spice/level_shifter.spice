@@ -14,17 +14,6 @@ XPB b a lb VDDH sg13_hv_pmos w=2u l=0.45u
 XNA a D VSS VSS sg13_hv_nmos w={ls_latch_wn} l=0.45u ng=2 ; 3.5x the limiter at 1.08 V, ss -40 C (make size)
 XNB b db VSS VSS sg13_hv_nmos w={ls_latch_wn} l=0.45u ng=2
 
-* HOLD KEEPERS
-* While switch_supply holds VSW low, the latch may have no core supply and
-* no limiter current, and the driver outputs whose rail is held have no
-* driver. These keep every such node at a level; each is off in operation,
-* when VSW is at VDDH and VSWB at VSS. A floating node here stopped the
-* 1 ms start-up ramps at slow with "timestep too small" (doc/failures.md).
-XKA a VSW VDDH VDDH sg13_hv_pmos w=0.3u l=2u             ; both latch nodes high while held, under 1/10 of XNA
-XKB b VSW VDDH VDDH sg13_hv_pmos w=0.3u l=2u
-XKLA la VSW VDDH VDDH sg13_hv_pmos w=0.3u l=2u           ; limiter nodes, off-limiter and off-latch PMOS otherwise
-XKLB lb VSW VDDH VDDH sg13_hv_pmos w=0.3u l=2u
-
 * LATCH BUFFERS
 XABP ab a VDDH VDDH sg13_hv_pmos w=1u l=0.45u
 XABN ab a VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -43,7 +32,6 @@ XGHN2 gh L VSS VSS sg13_hv_nmos w=1u l=0.45u
 XGHN3 gh bb VSS VSS sg13_hv_nmos w=2u l=0.45u
 XGHK1 gh1 a VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; stack nodes never float, or the PSP models leave them without a DC path
 XGHK2 gh2 L VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; minimum size, it only holds the node
-XGHK3 gh2 a VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; holds gh2 when L is low and A high
 XGLP1 gl1 b VDDH VDDH sg13_hv_pmos w=3u l=0.45u
 XGLP2 gl2 H gl1 VDDH sg13_hv_pmos w=3u l=0.45u
 XGLP3 gl ab gl2 VDDH sg13_hv_pmos w=3u l=0.45u
@@ -52,7 +40,6 @@ XGLN2 gl H VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XGLN3 gl ab VSS VSS sg13_hv_nmos w=1.5u l=0.45u
 XGLK1 gl1 b VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; minimum size, it only holds the node
 XGLK2 gl2 H VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; minimum size, it only holds the node
-XGLK3 gl2 b VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; holds gl2 when H is low and B high
 
 * SWITCH DRIVERS
 * The make edges (H and L rising, HB falling) run from the VSW and VSWB
@@ -65,6 +52,4 @@ XD3P nl gl VDDH VDDH sg13_hv_pmos w=1.5u l=0.45u
 XD3N nl gl VSS VSS sg13_hv_nmos w=0.75u l=0.45u
 XD4P L nl VSW VDDH sg13_hv_pmos w={ls_l_wp} l=0.45u     ; VREFL switch gate, 0.25 ns at slow
 XD4N L nl VSS VSS sg13_hv_nmos w={ls_l_wn} l=0.45u
-XLK L VSWB VSS VSS sg13_hv_nmos w=0.3u l=0.45u          ; L low while held, whatever NL is
-XHBK HB VSW VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u       ; HB high while held, whatever GH is
 .ends level_shifter

@@ -69,33 +69,8 @@ LSB) and the divider (0.18 LSB), which is 0.92 LSB.
 The switch drivers of every shifter take their supply from `switch_supply`, which
 holds every ladder switch open until VDD and VDDH are valid and then ramps the rails
 in about 1 us. It releases at a core supply of 0.875 V at slow (0.811 V typical,
-0.751 V fast). While the rails are held, keepers in each shifter hold the latch,
-limiter, stack and driver nodes at defined levels; they are off in operation.
-
-Level shifters at slow and -40 C, 200 mismatch samples at each end of VDDH
-(`make mc-shifter SEEDS=200 VDD=...`, schematic, 2026-12-23, working tree of the
-commit that adds the hold keepers):
-
-| Core supply | Failures | Delay at 3.0 V | Delay at 3.6 V |
-|---|---|---|---|
-| 1.08 V | 0 | 1.93 to 2.00 ns | 1.83 to 1.92 ns |
-| 0.95 V | 0 | 3.15 to 4.87 ns | 3.11 to 4.63 ns |
-| 0.925 V, nominal devices only | 0 | 5.60 ns | 5.01 ns |
-
-The lowest core supply at which all 200 samples toggle within 5 ns is 0.95 V on a
-25 mV grid; at 0.925 V even the nominal shifter takes 5.60 ns.
-
-Linearity of all 256 codes (`make linearity-full`, each code from its own operating
-point, two mismatch samples, schematic with the extracted ladder, same working tree):
-at typ the DNL is 0.0712 and 0.0787 LSB and the smallest step 0.942 and 0.921 LSB,
-at fast 0.0634 and 0.0890 LSB and 0.937 and 0.911 LSB. The carry codes that the
-linearity row reads give the same figures to 0.00001 LSB, and the carry bench read
-the same samples within 0.0001 LSB. Single steps differ by up to 0.084 LSB from the
-superposition of the carries, and the level below a carry by up to 0.42 LSB from the
-sum of its bit weights, because the switch on-resistance differs between the VREFH
-and VREFL states; the mid-scale carry of the ladder alone is 0.90 to 0.91 LSB for the
-same reason (the plan allows 0.1 LSB of DNL to the switches). At slow the record is
-not obtained (`signoff/pending`).
+0.751 V fast), so the lowest core supply at which the shifters work is at least that.
+The 200-sample low-supply sweep (`make mc-shifter`) is not run yet.
 
 ## Use
 
@@ -121,9 +96,9 @@ Other targets:
 | `make size` | Sweeps the kit's rppd, hv NMOS and switch devices into tables under `build/size` and writes `spice/sizes.spice` |
 | `make rtl` | Compiles `rtl/venbia_trim.sv` for the d_cosim runs |
 | `make logic` | Runs the search bench (`failures`) and the reset test (`unknown_outputs`) in Icarus |
-| `make mc-shifter SEEDS=200 VDD=1.08` | Level-shifter Monte Carlo at the slow corner (-40 C), both ends of VDDH; `JOBS=N` sets the parallel runs |
+| `make mc-shifter SEEDS=200 VDD=1.08` | Level-shifter Monte Carlo at the slow corner, both ends of VDDH |
 | `make layout` | Draws the ladder and its switches (`tools/ladder_layout.py`, kit PCells) into `build/layout/ladder.gds` and extracts it; `make picture` redraws `doc/ladder_layout.png` |
-| `make linearity-full CORNER=typ` | All 256 codes, each from its own operating point, and the carry bench, on the same two mismatch samples, outside CI |
+| `make linearity-full CORNER=typ` | All 256 codes and the carry codes on the same two mismatch samples, outside CI |
 | `make trim` | Not built yet (see `signoff/pending`) |
 
 ## Ports
