@@ -2,6 +2,7 @@ CONFIG  := signoff/venbia.toml
 CORNER  ?= typ
 TEMP    ?=
 SEEDS   ?= 200
+JOBS    ?= $(shell nproc)
 VDD     ?= 1.08
 PYTHON  ?= python3
 WORK    := build/work
@@ -48,10 +49,11 @@ sim: rtl
 	signoff sim $(CONFIG) channel --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --out $(WORK)/sim -j 1
 
 mc-shifter:
-	signoff sim $(CONFIG) shifters --corner slow --samples $(SEEDS) --at vdd=$(VDD) --at vddh=3.0,3.6 --out $(WORK)/mc-shifter -j $$(nproc)
+	signoff sim $(CONFIG) shifters --corner slow --samples $(SEEDS) --at vdd=$(VDD) --at vddh=3.0,3.6 --out $(WORK)/mc-shifter-$(VDD) -j $(JOBS)
 
 # LINEARITY, ALL 256 CODES
-# Outside CI: the count and the carry codes on the same two mismatch samples.
+# Outside CI: every code from its own operating point, and the carry bench, on the
+# same two mismatch samples.
 linearity-full:
 	signoff sim $(CONFIG) linearity linearity_full --corner $(CORNER) --samples 2 --out $(WORK)/linearity-full-$(CORNER) -j 2
 	@grep -H . $(WORK)/linearity-full-$(CORNER)/spec/linearity*/*/post.log

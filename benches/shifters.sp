@@ -184,7 +184,10 @@ foreach i 0 1 2 3 4 5 6 7 8
       let slowest = slowest + (tl - slowest)*(tl gt slowest) - td
       let delay = delay + (slowest - delay)*(slowest gt delay)
     else
+      * A failed edge has no delay, so the figure becomes 999 ns rather
+      * than the slowest of the edges that passed.
       let failures = failures + 1
+      let delay = 999e-9
       echo "shifter $i edge $&k fails"
     end
     let k = k + 1

@@ -44,6 +44,10 @@ set num_threads=1
 foreach case 1 2 3 4 5
 
   * CASE SETTINGS
+  * Each step is 1/500 of the supply rise. The 1 ms ramps take first-order
+  * gear (backward Euler): there the shifter latches and their gates pass
+  * through mid-rail slowly, and second-order gear stopped at slow with
+  * "timestep too small" (doc/failures.md). The 10 us cases keep second order.
   if $case eq 1
     echo "zero-current state, supplies up"
     alterparam hold=1
@@ -51,6 +55,7 @@ foreach case 1 2 3 4 5
     alterparam high_delay=0
     alterparam core_delay=0
     set release = 15e-6
+    set order = 2
     set step = 20e-9
     set stop = 35e-6
   end
@@ -61,6 +66,7 @@ foreach case 1 2 3 4 5
     alterparam high_delay=0
     alterparam core_delay=10u
     set release = 10.001e-6
+    set order = 2
     set step = 20e-9
     set stop = 40e-6
   end
@@ -71,6 +77,7 @@ foreach case 1 2 3 4 5
     alterparam high_delay=10u
     alterparam core_delay=0
     set release = 20.001e-6
+    set order = 2
     set step = 20e-9
     set stop = 40e-6
   end
@@ -81,7 +88,8 @@ foreach case 1 2 3 4 5
     alterparam high_delay=0
     alterparam core_delay=1m
     set release = 1.000001e-3
-    set step = 200e-9
+    set order = 1
+    set step = 2e-6
     set stop = 2.02e-3
   end
   if $case eq 5
@@ -91,10 +99,12 @@ foreach case 1 2 3 4 5
     alterparam high_delay=1m
     alterparam core_delay=0
     set release = 2.000001e-3
-    set step = 200e-9
+    set order = 1
+    set step = 2e-6
     set stop = 2.02e-3
   end
   reset
+  option maxord=$order
   save @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch
   tran $step $stop
 

@@ -113,7 +113,9 @@ form.
        run time), 1 nF in place of 100 nF at the bench supply pins, 500 ps edges at
        the d_cosim output bridges, stack nodes that never float, operating-point
        guesses in the loop and noise benches, and no shunt or step limit. The 1 ms
-       ramps of the startup bench keep 200 ns steps, which stays listed.
+       ramps of the startup bench take 2 us steps, 1/500 of the rise like the 10 us
+       cases, with first-order gear, which runs through the slow mid-rail passes
+       of the shifter gates where second-order gear stopped.
      - Every run of every bench finishing at every corner and sample.
    * - The whole sign-off costs 411 CPU-minutes, about 205 minutes on two cores.
      - serious

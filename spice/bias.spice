@@ -22,6 +22,9 @@ XCN vbn VSS cap_cmim w=26u l=26u                      ; 1 pF
 * START-UP
 * A weak long PMOS holds SU high until VBN rises; the NMOS on VBN then pulls
 * SU to VSS and the injector turns off, leaving only the sub-uA pull-up.
+* While VDDH passes 0.6 to 1 V the inverting channel of XPS takes about 1 fC
+* from SU, which dips to -0.28 V and keeps the injector off until VDDH is
+* near 1 V (doc/failures.md).
 XPS su VSS VDDH VDDH sg13_hv_pmos w=0.3u l=40u        ; about 0.3 uA once the core runs
 XNS1 su vbn VSS VSS sg13_hv_nmos w=2u l=1u            ; detector, strong against XPS
 XNS2 vbp su vbn VSS sg13_hv_nmos w=1u l=1u            ; injector from VBP into the NMOS diode

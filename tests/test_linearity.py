@@ -128,16 +128,56 @@ def test_carry_record_is_read_at_the_end_of_each_dwell(tmp_path, capsys):
     assert figures["drift_lsb"] < 1e-6
 
 
-def test_count_record_prints_both_estimates(tmp_path, capsys):
+def write_points(path, levels, taps=None, extra=""):
+    """A run log with one "level" line a code, each level split into millivolts and a rest."""
+    lines = ["Circuit: * run at tt", "Note: lines that are not levels are passed over"]
+    for code, level in levels.items():
+        tap = (taps or {}).get(code, level / 2)
+        lines.append(f"level {code} {math.floor(1000 * level)} {level - math.floor(1000 * level) / 1000:.6g} {math.floor(1000 * tap)} {tap - math.floor(1000 * tap) / 1000:.6g}")
+    path.write_text("\n".join(lines) + "\n" + extra)
+
+
+def test_points_print_both_estimates(tmp_path, capsys):
     levels = ideal()
     levels[100] += 0.3 * LSB
-    write_record(tmp_path / "count.txt", levels, linearity.SEQUENCES["count"])
-    linearity.main([str(tmp_path / "count.txt"), "--sequence", "count", "--start", "12e-6", "--dwell", "2.5e-6"])
+    write_points(tmp_path / "run.log", levels)
+    linearity.main([str(tmp_path / "run.log"), "--sequence", "points"])
     figures = printed(capsys)
     assert figures["dnl_lsb"] == pytest.approx(0.3, abs=2e-5)
     assert figures["min_step_lsb"] == pytest.approx(0.7, abs=2e-5)
     assert figures["dnl_carry_lsb"] == pytest.approx(0, abs=2e-5)
     assert figures["min_step_carry_lsb"] == pytest.approx(1, abs=2e-5)
+    assert figures["dnl_gap_lsb"] == pytest.approx(0.3, abs=2e-5)
+    assert figures["step_gap_lsb"] == pytest.approx(0.3, abs=2e-5)
+    assert figures["divider_ratio"] == pytest.approx(2, rel=1e-6)
+
+
+def test_points_keep_the_digits_below_a_millivolt(tmp_path):
+    levels = {code: 0.40 + 1.234567e-7 * code for code in range(256)}
+    write_points(tmp_path / "run.log", levels)
+    read, _ = linearity.read_points(tmp_path / "run.log")
+    assert read[255] == pytest.approx(levels[255], abs=1e-9)
+
+
+def test_points_with_a_code_missing_fail(tmp_path):
+    levels = ideal()
+    del levels[77]
+    write_points(tmp_path / "run.log", levels)
+    with pytest.raises(ValueError, match="missing"):
+        linearity.main([str(tmp_path / "run.log"), "--sequence", "points"])
+
+
+def test_points_from_the_transient_fallback_fail(tmp_path):
+    write_points(tmp_path / "run.log", ideal(), extra="Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(ValueError, match="transient"):
+        linearity.main([str(tmp_path / "run.log"), "--sequence", "points"])
+
+
+@pytest.mark.parametrize("garbage", ["level 12 400 nan-ish 200 0", "level 12", "level 12 400 0.0001", "level 12.5 400 0 200 0", "level 300 400 0 200 0", "level 3 400 0 200 0"])
+def test_garbled_or_repeated_level_fails(tmp_path, garbage):
+    write_points(tmp_path / "run.log", ideal(), extra=garbage + "\n")
+    with pytest.raises(ValueError):
+        linearity.main([str(tmp_path / "run.log"), "--sequence", "points"])
 
 
 def test_level_that_is_still_moving_fails(tmp_path):
@@ -205,7 +245,7 @@ def post_arguments(bench):
     return {key: words[words.index(f"--{key}") + 1] for key in ("sequence", "start", "dwell")}
 
 
-@pytest.mark.parametrize("deck, bench", [("linearity.sp", "linearity"), ("linearity_full.sp", "linearity_full")])
+@pytest.mark.parametrize("deck, bench", [("linearity.sp", "linearity")])
 def test_bench_applies_the_sequence_that_its_post_reads(deck, bench):
     params, bits, stop = deck_sources(deck)
     arguments = post_arguments(bench)

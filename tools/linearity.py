@@ -1,4 +1,8 @@
-"""DNL, smallest step and divider ratio from the settled levels of a code sequence."""
+"""DNL, smallest step and divider ratio from the settled levels of a code sequence.
+
+A level is read either from a transient record (a code sequence with its start
+and dwell) or from the operating points of a run log, one "level" line a code.
+"""
 
 import argparse
 import bisect
@@ -14,7 +18,6 @@ CARRY_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 255)
 # dwells, and a repeated code is read at the end of its last dwell.
 SEQUENCES = {
     "carry": (0, 1, 2, 3, 4, 7, 8, 15, 15, 16, 31, 31, 32, 63, 63, 64, 127, 127, 128, 255, 255),
-    "count": tuple(range(CODES)),
 }
 
 # A level is read this fraction of the dwell before the next code edge.
@@ -41,6 +44,40 @@ def read_waveform(path):
     if len(rows) < 2 or any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
         raise ValueError(f"{path}: time does not rise")
     return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
+
+
+def read_points(path):
+    """Output and tap levels from the "level CODE OUT_MV OUT_REST TAP_MV TAP_REST" lines of a run log.
+
+    Each level is whole millivolts plus a rest in volts, because ngspice echoes
+    six digits. A code given twice or a level line that does not parse is an error,
+    and so is a log in which ngspice fell back to its transient operating point,
+    whose end is not a settled level.
+    """
+    levels, taps = {}, {}
+    with open(path) as handle:
+        for line in handle:
+            if "Transient op finished" in line:
+                raise ValueError(f"{path}: ngspice fell back to a transient operating point: {line.strip()}")
+            fields = line.split()
+            if not fields or fields[0] != "level":
+                continue
+            try:
+                if len(fields) != 6:
+                    raise ValueError
+                code = int(float(fields[1]))
+                out = float(fields[2]) / 1000 + float(fields[3])
+                tap = float(fields[4]) / 1000 + float(fields[5])
+            except ValueError:
+                raise ValueError(f"{path}: level line that does not parse: {line.strip()}") from None
+            if code != float(fields[1]) or not 0 <= code < CODES:
+                raise ValueError(f"{path}: no such code: {fields[1]}")
+            if not (math.isfinite(out) and math.isfinite(tap)):
+                raise ValueError(f"{path}: value that is not finite in: {line.strip()}")
+            if code in levels:
+                raise ValueError(f"{path}: code {code} given twice")
+            levels[code], taps[code] = out, tap
+    return levels, taps
 
 
 def sample(times, values, at):
@@ -121,21 +158,27 @@ def drift(times, values, sequence, start, dwell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("waveform")
-    parser.add_argument("--sequence", choices=sorted(SEQUENCES), required=True, help="codes in the order the bench applies them")
-    parser.add_argument("--start", type=float, required=True, help="time at which the first code begins, s")
-    parser.add_argument("--dwell", type=float, required=True, help="time on each code, s")
+    parser.add_argument("record", help="wrdata waveform of a sequence, or the run log of the operating points")
+    parser.add_argument("--sequence", choices=sorted(SEQUENCES) + ["points"], required=True, help="codes in the order the bench applies them, or points for one operating point a code")
+    parser.add_argument("--start", type=float, help="time at which the first code begins, s")
+    parser.add_argument("--dwell", type=float, help="time on each code, s")
     args = parser.parse_args(argv)
 
-    times, out, tap = read_waveform(args.waveform)
-    sequence = SEQUENCES[args.sequence]
-    levels = code_levels(times, out, sequence, args.start, args.dwell)
-    taps = code_levels(times, tap, sequence, args.start, args.dwell)
-    moving = drift(times, out, sequence, args.start, args.dwell)
-    if moving > SETTLED_LSB:
-        raise ValueError(f"a level moves by {moving:.2g} LSB over the last quarter of its dwell")
+    if args.sequence == "points":
+        levels, taps = read_points(args.record)
+        moving = None
+    else:
+        if args.start is None or args.dwell is None:
+            parser.error("a transient record needs --start and --dwell")
+        times, out, tap = read_waveform(args.record)
+        sequence = SEQUENCES[args.sequence]
+        levels = code_levels(times, out, sequence, args.start, args.dwell)
+        taps = code_levels(times, tap, sequence, args.start, args.dwell)
+        moving = drift(times, out, sequence, args.start, args.dwell)
+        if moving > SETTLED_LSB:
+            raise ValueError(f"a level moves by {moving:.2g} LSB over the last quarter of its dwell")
 
-    if args.sequence == "count":
+    if args.sequence == "points":
         dnl, smallest = linearity(levels, count_steps(levels))
     else:
         dnl, smallest = linearity(levels, carry_steps(levels))
@@ -143,11 +186,18 @@ def main(argv=None):
     print(f"min_step_lsb = {smallest:.5f}")
     print(f"divider_ratio = {levels[CODES - 1] / taps[CODES - 1]:.7f}")
     print(f"superposition_lsb = {superposition_error(levels):.5f}")
-    print(f"drift_lsb = {moving:.6f}")
-    if args.sequence == "count":
-        dnl, smallest = linearity(levels, carry_steps(levels))
-        print(f"dnl_carry_lsb = {dnl:.5f}")
-        print(f"min_step_carry_lsb = {smallest:.5f}")
+    if moving is not None:
+        print(f"drift_lsb = {moving:.6f}")
+    if args.sequence == "points":
+        # The same levels read as the carry bench reads its codes, and the gaps.
+        dnl_carry, smallest_carry = linearity(levels, carry_steps(levels))
+        lsb = (levels[CODES - 1] - levels[0]) / (CODES - 1)
+        gap = max(abs(a - b) for a, b in zip(count_steps(levels), carry_steps(levels))) / lsb
+        print(f"dnl_carry_lsb = {dnl_carry:.5f}")
+        print(f"min_step_carry_lsb = {smallest_carry:.5f}")
+        print(f"dnl_gap_lsb = {abs(dnl - dnl_carry):.5f}")
+        print(f"min_step_gap_lsb = {abs(smallest - smallest_carry):.5f}")
+        print(f"step_gap_lsb = {gap:.5f}")
 
 
 if __name__ == "__main__":

@@ -138,77 +138,6 @@ switch supply, buffer, comparator and shifter nodes, written from the code, and 
 loop bench runs one macro at a time (codes 0 and 255) like the noise bench. KLU cannot
 add the matrix entries that .nodeset needs, so both decks select Sparse.
 
-## Timestep too small at code edges
-
-The channel bench stopped with "timestep too small" in a shifter latch node 4 ns after
-a clock edge, in the second search, and the linearity count stopped the same way at
-a code edge. Trapezoidal integration and a shunt conductance did not help. A maximum
-step of 10 ns in the channel bench and 50 ns in the linearity bench, with decoupled
-supply pins, lets both runs finish.
-
-## Comparator offset from kickback
-
-The first comparator showed +1.4 to +3.4 mV of systematic offset. The latch kicked
-TAP by about 10 mV, and because TAP (12.5 kOhm) and TARGET (1 kOhm and the pad) have
-unequal source impedances, the kick became differential just as the latch decided.
-A 5.4 pF MIM capacitor on each preamp output, a smaller latch input pair, a slower
-inverted clock and weak reset devices bring the nominal offset to -0.006 mV.
-
-## Preamp gain of 4.8
-
-With w = 120 um, l = 3.2 um the hv PMOS pair sat in moderate inversion and the gain
-was 4.8. A w = 480 um, l = 1 um pair gives about 12.
-
-## Preamp pair in triode at the fast corner
-
-At the fast corner and TARGET = 0.20 V the bias current and rppd spread raised the
-load drop about 1.5 times, which put the outputs at 0.73 V against a pair source at
-0.76 V. Gain fell to 0.48. Tying the pair's well to VDDH raises VSG by the body
-effect, puts the tail at 1.49 V, and restores a gain of 12.1.
-
-## Timestep too small in mismatch runs
-
-The comparator bench stopped with "timestep too small" at a strobe edge in one of 20
-mismatch samples, on a different node for each change of the deck. A 1 pF MIM
-capacitor on each rail of the bias loop was added, since the loop had no dominant
-pole of its own, but it did not remove the stops. The comparator bench now limits
-its step to 10 ns.
-
-## Shifter overlap and reference-pad burst during power-up
-
-In about 5 % of the slow-corner mismatch samples at VDDH = 3.0 V, shifter 0 turned on
-both switches of its leg for about 0.4 ns while the supplies ramped, and the startup
-bench drew up to 2.8 mA from a reference pad. Most of that peak was not a short from
-VREFH to VREFL. When VDD came up after VDDH, eight legs that had floated near 1.2 V
-connected to VREFL at once and dumped their charge (VREFL 3.07 mA, VREFH 44 uA), so
-holding the switches open and then releasing them would only have moved the burst.
-The switch drivers now take their supply from two rails made by `switch_supply`,
-which holds every switch open until VDD and VDDH are valid and then ramps the rails
-in about 1 us, so the legs connect slowly. The peak is 14 to 26 uA at every corner,
-most of it the static ladder current.
-
-Two detector faults were met on the way. The VDDH diode chain (w = 1 um, l = 2 um)
-gave only 0.49 V at slow and 3.0 V, and the hysteresis device (l = 4 um, about 6 uA)
-held SENSE at 2.0 V with VDD at 1.08 V, so the rails never came up. Wider diodes with
-a longer load, and an l = 40 um hysteresis device, fixed both.
-
-## Floating stack nodes and the operating point
-
-The operating point of the whole macro failed without a shunt at the typical corner
-(gmin stepping, source stepping and the transient fallback all gave up), while the
-same macro with ideal levels in place of the shifters converged. A 10 fS shunt on
-every node was enough, and comparing the operating points with 1 pS and 10 fS shunts
-showed the nodes whose voltage the shunt set: gh1 and gh2, inside the series PMOS
-stack of every shifter's break-before-make gate. With a high and L high both stack
-devices are off, and the kit's PSP models stamp no gmin across their junctions, so
-the node has no DC path at all. A small NMOS from each stack node to VSS, driven by
-the gate of the PMOS above it, now holds the node in every state without static
-current. The loop and noise benches run without a shunt at typ and fast.
-
-At the slow corner, with `switch_supply` in place, the operating point of the loop
-and noise benches still fails, with KLU and with Sparse, and with pseudo-transient
-continuation (`optran`) too. This is open and listed.
-
 ## Timestep too small
 
 The stops seen in the first channel had three causes.
@@ -224,23 +153,64 @@ The stops seen in the first channel had three causes.
 - The d_cosim output bridges at 100 ps edges into the kit buffers. At 500 ps the fast
   channel run finishes; the kit buffers still make the edges at the macro pins.
 
-Two classes remain. During a slow supply ramp the bias starts while the nine
-shifters, identical in a nominal run, move in step. With 2 us steps in its 1 ms ramps
-the startup bench stopped at slow at 0.437 ms (VDDH = 1.31 V), whatever the solver
-or integration method. A 0.6 pF capacitor on the start-up node moved the stop to the
-VDD ramp instead, so it was not kept. With 200 ns steps, the value of the first
-bench, every case finishes at every corner; this stays listed, because the cause is
-not removed. The comparator and linearity benches use trapezoidal integration: the
-comparator stopped at an SR-latch flip with gear whatever the solver, and with trap
-and KLU in another sample, so it also selects Sparse. Trap agrees with gear within
-0.043 mV on the other comparator samples and within 1e-5 LSB on the linearity
-samples.
+Two classes remain. The comparator and linearity benches use trapezoidal integration:
+the comparator stopped at an SR-latch flip with gear whatever the solver, and with
+trap and KLU in another sample, so it also selects Sparse. Trap agrees with gear
+within 0.043 mV on the other comparator samples and within 1e-5 LSB on the
+linearity samples.
+
+The other class is the slow supply ramp. With 2 us steps in its 1 ms ramps the
+startup bench stopped at slow at 0.437 ms (VDDH = 1.31 V, VDD still at 0), whatever
+the solver, iteration limit or tolerance, and with trapezoidal integration too. With
+VDD at 0 and no bias current yet, the latch nodes A and B of every shifter have no
+driver and sit near 0.65 V, set by leakage. In the last 5 us before the stop the gate
+node gh of all nine shifters rose from 0.09 to 0.55 V together, as the PMOS stack
+behind A passed its threshold. Five attempts are recorded:
+
+1. A 0.6 pF capacitor on the start-up node moved the stop to the VDD ramp. It was not
+   kept.
+2. Hold keepers, which VSW and VSWB turn on only while the rails are held, were added
+   to each shifter. They held both latch nodes and both limiter nodes high, L low and
+   HB high, with a second stack keeper on gh2 and gl2. The VDDH-first case then ran
+   through the bias start, but both 1 ms cases stopped when switch_supply released
+   (VDD = 0.86 V, or VDDH = 2.5 V). The eight devices also made every shifter run 10
+   to 25 % slower, which put the sign-off over its CPU budget, so they were not kept.
+   With keepers on A and B alone, the stop moved to VDD = 0.77 V. There B falls
+   slowly under XNB, and the gate logic behind it passes mid-rail.
+3. Weak always-on keepers on VSW and VSWB (0.3 by 20 um) did not move the stop at the
+   release.
+4. A 0.1 Ohm series resistance on the 1 nF supply decoupling did not move the stop,
+   so vddh is only the node that ngspice names.
+5. First-order gear (backward Euler) runs every case through with 2 us steps at slow,
+   typical and fast, without keepers.
+
+Every stop came where nodes with little drive pass slowly through mid-rail while
+switch_supply holds the rails of the switch drivers. The reference-pad current stays
+near its static value there, so the circuit is not changed for it. The 1 ms
+cases now use first-order gear with steps of 1/500 of the rise, like the 10 us
+cases, which keep second order. In the VDDH-first 1 ms case at slow, the peak
+reference-pad current was 22.6 uA with first-order gear and 2 us steps, and 22.7 uA
+with second-order gear and 200 ns steps. With first-order gear in the 10 us cases
+as well, the zero-current start at slow read 0.083 us against 0.110 us. That is why
+those cases keep second order.
 
 The transient benches that start from zero supplies get their first point from
 ngspice's transient fallback, because an operating point with every supply at zero
 has no solution at -40 C, where MOS channels at zero bias leave some nodes without a
 DC path (the switch supply's header gate first). The settling bench starts from that
 true state with `uic` instead.
+
+## Start-up node below ground during the VDDH ramp
+
+In a typical linearity sample the start-up node SU of the bias fell to -0.28 V while
+VDDH rose from 0.6 to 1 V, with gear and with trap. No node coupled to SU falls then
+(VBP follows VDDH, VBN stays near 0). The cause is the pull-up XPS (w = 0.3 um,
+l = 40 um, gate at VSS): as VDDH passes its threshold its long channel inverts, and
+the quasi-static PSP charge model takes the drain's share of that charge from SU.
+With 100 fF added on SU in the same run the dip was -0.011 V; a fixed charge fits
+both dips, about 1.1 fC taken from the 4 fF that SU holds on its own. The dip only keeps the injector
+off until VDDH reaches about 1 V, after which XPS charges SU and the bias starts (at
+VDDH = 1.12 V in that run), so the circuit is not changed.
 
 ## SiPM bias filter not settled when the cells fire
 
@@ -282,12 +252,33 @@ holding codes for 30 us gave settling to 0.001 LSB in 0.70 us (one LSB) to 2.21 
 the last quarter of a dwell. VDD comes up before VDDH in this bench, because with both
 ramped together the slow run stopped while the nine latches settled together.
 
-The full 256-code count (`make linearity-full`) stopped at bit-0 edges with the 100 nF
-supply pins, so its comparison with the carry codes is not made yet. Over the codes it
-reached (0 to 88 and 0 to 68 in two samples) it gave exactly the carry figures, but
-single steps differ by up to 0.044 LSB from the superposition of the carries (the bit-0
-step at 62 to 63 against 0 to 1), so the sections interact and the carry estimate is
-not exact.
+The full record (`make linearity-full`) first counted all 256 codes in a transient.
+It stopped with "timestep too small" at vddh at a code edge: at 70 us with 100 ps
+edges and at 118 us with 10 ns edges (slow). A DC sweep of a code source needs gmin
+stepping at every latch flip (5 s a code at typ) and stopped at code 22 at slow. The
+record now takes each code from its own operating point, from guesses written from
+the code, and tries a code again from guesses for OUT 20 and 50 mV away when Newton
+fails. At typ and fast Newton converged from the first guesses at every code of both
+samples, and the carry codes give the same DNL and smallest step (gap 0.00000 LSB).
+Single steps differ from the superposition of the carries by up to 0.084 LSB, because
+the switch on-resistance differs between the VREFH and VREFL states.
+
+At slow four attempts have not given the record:
+
+1. The transient count stops at a code edge, as above.
+2. The DC sweep stops at code 22.
+3. By operating point, Newton from the guesses fails at codes 26 to 31 and again at
+   code 64, and ngspice then tries gmin stepping, source stepping and the transient
+   fallback in turn, which takes minutes a code; codes 0 to 29 of one sample took
+   30 minutes, so the run was stopped.
+4. The transient count with first-order gear, which carried the start-up ramps
+   through, reaches code 255 without a stop (nominal devices, 50 minutes). Its levels
+   still move by 0.0018 LSB over the last quarter of the 2 us dwell, beyond the
+   0.001 LSB guard, as the carry bench's do at slow (0.0013 and 0.0019 LSB), so the
+   post rejects it.
+
+ngspice prints an error for each failed try of an operating point, so `signoff sim`
+reports such a run as failed and runs no post.
 
 ## Ladder layout
 
