@@ -120,8 +120,9 @@ form.
    * - The whole sign-off costs 411 CPU-minutes, about 205 minutes on two cores.
      - serious
      - KLU, linearity from the carry codes at settled levels, two shifter edges in
-       place of four. The whole ``.ci/run`` took 164 CPU-minutes and 22 minutes on
-       8 cores.
+       place of four. In the ``.ci/run`` of commit 12d1c88 the runs of the
+       sign-off add up to 166 minutes, each on one thread, and ``make test`` took
+       22 minutes on 8 cores.
      - The CPU time of each bench, from its run logs.
    * - The shifters bench reads final levels from the points in the last 1 ns of a
        window, which is empty in half the edges, so any level passes.

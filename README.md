@@ -26,11 +26,11 @@ break-before-make switch drive carry it into the 3.3 V domain.
 
 The ladder figures come from its extracted layout (capacitance only), and everything
 else from the schematic with estimated wire loads. Unless a note says otherwise, the
-figures are from the sign-off run inside `.ci/run` on a clean clone of commit e2f844a
-(2026-12-23, 08:04 to 08:26, SIGNOFF OPEN), where every row met except the model and
-flow rows, which are not built. No circuit has changed since. That run took 164
-CPU-minutes and 22 minutes on 8 cores, of which the 400 shifter runs took 83
-CPU-minutes and the three channel runs 21. Rows that are not met stand in
+figures are from the sign-off run inside `.ci/run` on a clean clone of commit 12d1c88
+(2026-12-23, 16:37 to 17:06, SIGNOFF OPEN), where every row met except the model and
+flow rows, which are not built. The runs of that sign-off add up to 166 minutes, each
+on one thread, and `make test` took 22 minutes on 8 cores. The 400 shifter runs took
+84 of those minutes and the three channel runs 21. Rows that are not met stand in
 `signoff/pending` with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Status |
@@ -60,17 +60,15 @@ CPU-minutes and the three channel runs 21. Rows that are not met stand in
 
 (1) The bench delivered 8.05 pC. (2) No shunt; the loop and noise decks give the
 operating point guesses (`.nodeset`) from a ramped transient. (3) Both supply orders,
-10 us and 1 ms ramps, and a start from the zero-current state. These two rows come
-from `signoff sim signoff/venbia.toml startup --corner C --samples 0` at each corner on
-the tree of the commit that gave the 1 ms ramps 2 us steps and first-order gear
-(2026-12-23, 15:27 to 15:45). They read 0.079, 0.110 and 0.058 us, and 24.7, 22.7
+10 us and 1 ms ramps, and a start from the zero-current state. The 1 ms ramps take 2 us
+steps with first-order gear. The runs read 0.079, 0.110 and 0.058 us, and 24.7, 22.7
 and 25.9 uA. (4) Sigma 0.33 mV. (5) The sign-off runs a row with mismatch samples at
 the typical corner only. (6) All 256 codes, each from its own operating point, on two
-mismatch samples: `make linearity-full CORNER=fast` on the same tree (2026-12-23,
+mismatch samples: `make linearity-full CORNER=fast` on the tree of 12d1c88 (2026-12-23,
 15:02 to 15:20), outside CI. At slow the record is not obtained (`signoff/pending`).
 (7) The specification sets the shifter rows at slow and the idle current at typical.
-(8) Nominal devices, `signoff sim ... --corner slow` and `--corner fast` on the same
-tree (2026-12-23, 15:30 to 15:40), outside CI; at fast the idle current is over the
+(8) Nominal devices, `signoff sim ... --corner slow` and `--corner fast` on the tree of
+12d1c88 (2026-12-23, 15:30 to 15:40), outside CI; at fast the idle current is over the
 typical-corner limit. (9) Icarus, no analog corner.
 
 The comparator offset sigma of 0.33 mV, the ladder units of 891 um2 and the divider
@@ -85,7 +83,7 @@ in about 1 us. It releases at a core supply of 0.875 V at slow (0.811 V typical,
 
 Level shifters at slow and -40 C, 200 mismatch samples at each end of VDDH
 (`make mc-shifter SEEDS=200 VDD=...`, schematic shifters with the extracted ladder,
-outside CI, on the same tree: 1.08 V 2026-12-23 15:02 to 15:32, 0.95 V 15:28 to 16:10;
+outside CI, on the tree of 12d1c88: 1.08 V 2026-12-23 15:02 to 15:32, 0.95 V 15:28 to 16:10;
 0.925 V by `signoff sim ... shifters --corner slow --samples 0`, 15:28):
 
 | Core supply | Failures | Delay at 3.0 V | Delay at 3.6 V |
@@ -99,7 +97,7 @@ The lowest core supply at which all 200 samples toggle within 5 ns is 0.95 V on 
 
 Linearity of all 256 codes (`make linearity-full`, each code from its own operating
 point, two mismatch samples, schematic with the extracted ladder, outside CI, on the
-same tree: typ 2026-12-23 15:30 to 15:52, fast 15:02 to 15:20):
+tree of 12d1c88: typ 2026-12-23 15:30 to 15:52, fast 15:02 to 15:20):
 
 | Corner | DNL, all codes | Smallest step, all codes | Same from the carry codes | Carry bench (transient) | Largest single-step gap |
 |---|---|---|---|---|---|
