@@ -114,7 +114,8 @@ on the schematic and on the extracted layout. The plan allows the switches 0.1 L
 DNL, so the ladder is not corrected for it. At slow no complete record is obtained yet
 (`signoff/pending`): operating points need every fallback at many codes, and a
 transient count with first-order gear reaches code 255 but its levels still move by
-0.0018 LSB over the last quarter of a 2 us dwell.
+0.0018 LSB over the last quarter of a 2 us dwell, while with 4 and 5 us dwells it
+stops at a code edge.
 
 ## Use
 

@@ -263,7 +263,7 @@ samples, and the carry codes give the same DNL and smallest step (gap 0.00000 LS
 Single steps differ from the superposition of the carries by up to 0.084 LSB, because
 the switch on-resistance differs between the VREFH and VREFL states.
 
-At slow four attempts have not given the record:
+At slow five attempts have not given the record:
 
 1. The transient count stops at a code edge, as above.
 2. The DC sweep stops at code 22.
@@ -272,10 +272,16 @@ At slow four attempts have not given the record:
    fallback in turn, which takes minutes a code; codes 0 to 29 of one sample took
    30 minutes, so the run was stopped.
 4. The transient count with first-order gear, which carried the start-up ramps
-   through, reaches code 255 without a stop (nominal devices, 50 minutes). Its levels
-   still move by 0.0018 LSB over the last quarter of the 2 us dwell, beyond the
-   0.001 LSB guard, as the carry bench's do at slow (0.0013 and 0.0019 LSB), so the
-   post rejects it.
+   through, reaches code 255 without a stop (nominal devices, 2 us a code, 50
+   minutes). Its levels still move by 0.0018 LSB over the last quarter of the dwell,
+   beyond the 0.001 LSB guard, as the carry bench's do at slow (0.0013 and 0.0019
+   LSB), so the post rejects it.
+5. The same count with longer dwells, to settle, stopped with "timestep too small"
+   at a code edge: at 288 us with 4 us a code (nominal), and at 327 and 257 us with
+   5 us a code (two mismatch samples).
+
+Attempts 4 and 5 ran the count deck that `benches/linearity_full.sp` held in commit
+df9063f, with `method=gear maxord=1` and the dwell changed, outside CI.
 
 ngspice prints an error for each failed try of an operating point, so `signoff sim`
 reports such a run as failed and runs no post.
