@@ -44,6 +44,11 @@ logic: build/logic/search.vvp build/logic/reset.vvp
 	@test $$(grep -cE '^failures = [0-9]+$$' build/logic/search.log) = 1
 	@test $$(grep -cE '^unknown_outputs = [0-9]+$$' build/logic/reset.log) = 1
 
+# LOGIC FLOW
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
 # CHANNEL AND BLOCK RUNS
 sim: rtl
 	signoff sim $(CONFIG) channel --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --out $(WORK)/sim -j 1

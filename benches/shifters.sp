@@ -13,8 +13,10 @@ Level shifters driving the ladder switches
 * KLU runs this deck about four times faster than Sparse 1.3, whose fill-in
 * grows with the driver rails shared by the nine shifters. With reltol at
 * 1e-3 one run in ten stopped with "timestep too small" at xbias.vbp, so
-* reltol stays at the sign-off's value.
-.option klu abstol=1e-10
+* reltol stays at the sign-off's value. Trapezoidal integration takes about
+* a third fewer Newton iterations than second-order gear on this deck and
+* gives the same delays (doc/failures.md, Shifters bench run time).
+.option klu abstol=1e-10 method=trap
 
 * SUPPLIES
 * Supplies and references ramp up together from zero. The operating point
@@ -93,7 +95,10 @@ Vrefl reflsrc 0 pwl(0 0 0.1u 0 0.3u 0.2)
 Rrefl reflsrc vrefl 10
 XCOUT out 0 cap_cmim w=36.5u l=36.5u             ; 2 pF, buffer input and wiring
 
-.tran 10n {start+2*half} 0 200n
+* Every source is at zero at t = 0, so the all-zero state is the exact
+* starting point. uic takes it as it is: the operating point there fails
+* at xsup.gp, where no device conducts, and ends in the transient fallback.
+.tran 10n {start+2*half} 0 200n uic
 .save v(d0) v(h0) v(hb0) v(l0) v(d1) v(h1) v(hb1) v(l1) v(d2) v(h2) v(hb2) v(l2) v(d3) v(h3) v(hb3) v(l3) v(d4) v(h4) v(hb4) v(l4) v(d5) v(h5) v(hb5) v(l5) v(d6) v(h6) v(hb6) v(l6) v(d7) v(h7) v(hb7) v(l7) v(d8) v(h8) v(hb8) v(l8)
 
 .control

@@ -49,6 +49,21 @@ of 1453 time points. The bench now toggles twice (rise and fall) from 2.5 us, on
 rails are up at slow, for about 12.5 CPU-s a run. The 400 runs are still the largest
 share of the sign-off.
 
+With second-order gear a nominal slow run took 3780 Newton iterations (981 time
+points, 287 of them rejected), and device evaluation took 9.0 of its 11.6 s. About 275
+iterations went into an operating point at t = 0 that fails at xsup.gp, where no
+device conducts with every supply at zero, before the transient fallback. The deck
+now starts from the all-zero state with `uic`, which is that operating point exactly,
+and integrates with trap: 2591 iterations (686 time points) and the same figures.
+Over 40 mismatch samples (20 at each end of VDDH) the delays of the two methods
+differed by 1.1 ps at most. All 400 runs of the rows then gave 0 failures, 1.92 to
+2.00 ns at 3.0 V and 1.83 to 1.90 ns at 3.6 V, in 69 CPU-minutes on a loaded 8-core
+machine (`signoff sim ... shifters --corner slow --samples 200 --at vdd=1.08 --at
+vddh=3.0,3.6 -j 3`, 2026-12-23 22:28 to 22:52), against 86 in the sign-off before.
+A looser trtol (10) would save another 12 % of the iterations, but it spreads the
+points at the edges and in the power-up, where the overlap check reads every point,
+so it is not used.
+
 ## Buffer open-loop gain short of 80 dB
 
 The first buffer gave 73.3 dB at code 0 and 75.2 dB at code 255 (typ). The 50 kOhm
