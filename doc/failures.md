@@ -317,3 +317,25 @@ slow a later 1 ms case stopped with "timestep too small", so the row had an erro
 place of a failure and the fault counted as not caught. The bench now stops after the
 first failed case, because the row already fails and the later cases need a bias that
 starts.
+
+## Reset recovery at the falling-edge strobe register
+
+The first constraints let `rst_n`, `start` and `cmp` arrive as late as half a period.
+The recovery check of `rst_n` at the strobe register, which is clocked on the falling
+edge, then failed by 0.58 ns at slow, because a half-period budget ends exactly at
+that edge. `rst_n` and `start` come from core registers on the rising edge, so they
+now get a quarter of the period. `cmp` comes from the comparator latch, which is
+strobed at the falling edge, so it gets three quarters. Recovery slack is now about
+999 ns.
+
+## Flow timing at one corner
+
+`report_worst_slack -corner` stops with STA-0562 in this OpenSTA. The flow's report
+takes the worst slack from `report_checks -path_delay max` at slow and `-path_delay
+min` at fast, and the reader checks that every path is marked with that corner.
+
+## Flow files in the kit's folder
+
+Under `make -C $FLOW_HOME` the final report's OpenRCX step wrote `venbia_trim.totCap`
+into the current folder, which is read-only for the project. The flow now runs as
+`make -C build/flow -f $FLOW_HOME/Makefile`.
