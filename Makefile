@@ -72,6 +72,12 @@ layout:
 picture: layout
 	$(PYTHON_EXE) tools/ladder_layout.py --out $(GDS) --picture doc/ladder_layout.png
 
+# MODEL
+# Fits the Verilog-A model at one corner and compares it with the macro at 32 codes.
+.PHONY: model
+model:
+	signoff sim $(CONFIG) model model_transfer --corner $(CORNER) --out $(WORK)/model-$(CORNER) -j 2
+
 trim:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

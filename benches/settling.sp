@@ -82,17 +82,16 @@ meas tran final255 avg v(out255) from=29.5u to=29.9u
 
 * CHARGE DELIVERED
 * Counted from the avalanche on, since the cells charge with the bias ramp.
-* The three pulses differ only by the code, so the smallest is printed.
+* Each pulse is printed, so that the charge is held from both sides at
+* every code.
 meas tran charge0 integ v.xsipm0.vcharge#branch from=19.9u to=29.9u
 meas tran charge128 integ v.xsipm128.vcharge#branch from=19.9u to=29.9u
 meas tran charge255 integ v.xsipm255.vcharge#branch from=19.9u to=29.9u
 let charge_pc = 1e12*charge0
-if charge128 < charge0
-  let charge_pc = 1e12*charge128
-end
-if charge255 < charge128 & charge255 < charge0
-  let charge_pc = 1e12*charge255
-end
+print charge_pc
+let charge_pc = 1e12*charge128
+print charge_pc
+let charge_pc = 1e12*charge255
 print charge_pc
 
 * LAST EXIT FROM THE 1 MV BAND

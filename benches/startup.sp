@@ -4,12 +4,13 @@ Venbia start-up from the zero-current state and from supplies rising in 10 us an
 .include $ROOT/benches/sipm.sp
 .include $ROOT/benches/supplies.sp
 .include $ROOT/benches/code_source.sp
-.param rise=10u high_delay=0 core_delay=10u hold=0 release=15u
+.param rise=10u high_delay=0 core_delay=10u hold=0 release=15u code=128
+.csparam code={code}
 
 Xsupplies vddh vdd vrefh vrefl supplies rise={rise} high_delay={high_delay} core_delay={core_delay}
 
 * CODE, TARGET AND STROBE
-Xcode 0 c0 c1 c2 c3 c4 c5 c6 c7 half code_source value=128 lsb_half=0
+Xcode 0 c0 c1 c2 c3 c4 c5 c6 c7 half code_source value={code} lsb_half=0
 Vtarget target_src 0 0.8
 Rtarget target_src target 1k
 Xstrobe cmp_clk 0 vdd 0 sg13g2_buf_2
@@ -41,6 +42,7 @@ XMhold_p xdut.xcore.xbias.vbp hold_p vddh vddh sg13_hv_pmos w=8u l=0.45u
 * end and the 10 % by which the typical current exceeds 10 uA.
 .control
 set num_threads=1
+set worst = 0
 foreach case 1 2 3 4 5
 
   * CASE SETTINGS
@@ -105,7 +107,7 @@ foreach case 1 2 3 4 5
   end
   reset
   option maxord=$order
-  save @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch
+  save @n.xdut.xcore.xbias.xn4.nsg13_hv_nmos[ids] v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch v(out)
   tran $step $stop
 
   * FINAL CURRENT
@@ -145,13 +147,39 @@ foreach case 1 2 3 4 5
   * PEAK REFERENCE-PAD CURRENT
   let pad = 1e3*max(vecmax(abs(v.xsupplies.vrefh#branch)), vecmax(abs(v.xsupplies.vrefl#branch)))
   echo "peak_reference_ma = $&pad"
+
+  * OUT AT THE END
+  * Every case ends 20 us after its last supply edge (after the release in
+  * the zero-current case), when OUT must sit at the code's level with 1.35
+  * and 0.20 V at the reference pads and a gain of 2. A run that stops early,
+  * or an OUT that still moves by 0.1 LSB over the last 4 us, leaves the
+  * failing 999.
+  set error = 999
+  if finished
+    let lsb = 2*(1.35 - 0.20)/256
+    let ideal = 2*(0.20 + (1.35 - 0.20)*2*code/512)
+    let before = $stop - 4e-6
+    meas tran out_before find v(out) at=$&before
+    let out_end = v(out)[length(time) - 1]
+    let error = (out_end - ideal)/lsb
+    if abs(out_end - out_before) lt 0.1*lsb
+      set error = "$&error"
+    end
+  end
+  echo "OUT error $error LSB"
+  let magnitude = abs($error)
+  if magnitude gt $worst
+    set worst = "$&magnitude"
+  end
   destroy all
 
   * A failed case already fails the row, and the later cases need a bias that
   * starts, so they are not run.
   if $startup eq 999
+    set worst = 999
     break
   end
 end
+echo "out_error_lsb = $worst"
 .endc
 .end

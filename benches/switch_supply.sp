@@ -1,11 +1,16 @@
 Switch supply release thresholds and rail ramp
 
-* VDDH rises first and stays up, then VDD ramps up and down slowly, so the
-* VDD threshold is read with both hysteresis states. A nine-shifter load
-* sits on the rails.
-Vvddh vddh 0 pwl(0 0 0.2u {vddh})
-Vvdd vdd_src 0 pwl(0 0 1u 0 41u {vdd} 81u 0)
-Rvdd vdd_src vdd 100
+* Both supplies start up, so every shifter latch has settled in the operating
+* point. VDD then ramps down and up slowly, which reads the VDD threshold in
+* both hysteresis states. VDDH then drops and ramps up slowly with VDD up,
+* which reads the VDDH threshold. A nine-shifter load sits on the rails.
+* Starting from zero supplies instead left the latches to resolve on the
+* slow VDD ramp, and one slow mismatch sample in three to seven stopped
+* there, or on the first VDDH rise, with "timestep too small" at VDD.
+Vvddh vddh 0 pwl(0 {vddh} 81u {vddh} 82u 0 84u 0 124u {vddh})
+Vvdd vdd_src 0 pwl(0 {vdd} 1u {vdd} 41u 0 81u {vdd})
+Rvdd vdd_src vdd 0.5
+Cvdd vdd 0 1n
 
 * BIAS AND SWITCH SUPPLY
 XBIAS vddh 0 vlim ibuf icmp bias
@@ -33,23 +38,38 @@ XLS8 vddh vdd 0 0 vlim vsw vswb h8 hb8 l8 level_shifter
 .control
 set num_threads=1
 option klu
-save v(vdd) v(vsw) v(vswb)
-tran 50n 81u
+save v(vdd) v(vddh) v(vsw) v(vswb)
+tran 50n 124u
 
-* VDD AT RELEASE AND AT HOLD
-* The core supply rises at 30 mV/us, so its value at each rail crossing is
-* read from the time.
+* RAILS UP AT THE START
+meas tran rail_start find v(vsw) at=0.5u
+if rail_start lt 0.9*high
+  echo "switch rails not up in the operating point"
+  quit 1
+end
+
+* VDD AT HOLD AND AT RELEASE
+* The core supply moves at 27 to 33 mV/us, so its value at each rail
+* crossing is read from the time.
 let half = high/2
-meas tran released when v(vsw)=$&half rise=1
 meas tran held when v(vsw)=$&half fall=1
+meas tran released when v(vsw)=$&half rise=1
 meas tran rail_low when v(vsw)=0.3 rise=1
 meas tran footer_done when v(vswb)=0.3 fall=1
-let vdd_release_v = (released - 1u)/40u*core
-let vdd_hold_v = (81u - held)/40u*core
+let vdd_hold_v = (41u - held)/40u*core
+let vdd_release_v = (released - 41u)/40u*core
 let rail_ramp_us = 1e6*(footer_done - rail_low)
+
+* VDDH AT RELEASE
+* The rail follows VDDH once released, so it is compared with half of VDDH.
+* It crosses about 0.5 us after the sense trips, which reads about 40 mV
+* above the trip point at this ramp.
+let rail_margin = v(vsw) - v(vddh)/2
+meas tran vddh_at_release find v(vddh) when rail_margin=0 rise=1 from=84u
 echo "vdd_release_v = $&vdd_release_v"
 echo "vdd_hold_v = $&vdd_hold_v"
 echo "rail_ramp_us = $&rail_ramp_us"
+echo "vddh_release_v = $&vddh_at_release"
 .endc
 
 .end

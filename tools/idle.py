@@ -1,0 +1,152 @@
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = 256
+COLUMNS = ("word", "out_v", "refh_a", "refl_a")
+AVERAGE_FROM = 60e-6
+AVERAGE_TO = 80e-6
+FIGURE = re.compile(r"^current_ua = (\S+)$", re.MULTILINE)
+
+
+def read_sweep(path):
+    """Current of both reference pads (A) for each code with HALF low, from ladder_sweep.csv."""
+    currents = {}
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or tuple(header) != COLUMNS:
+            raise ValueError(f"{path}: expected the columns {','.join(COLUMNS)}")
+        for fields in reader:
+            if not fields:
+                continue
+            try:
+                if len(fields) != len(COLUMNS):
+                    raise ValueError
+                word = int(fields[0])
+                _, refh, refl = (float(field) for field in fields[1:])
+            except ValueError:
+                raise ValueError(f"{path}: line that does not parse: {','.join(fields)}") from None
+            if not 0 <= word < 2 * CODES or not math.isfinite(refh) or not math.isfinite(refl):
+                raise ValueError(f"{path}: bad word or current in: {','.join(fields)}")
+            if word % 2:
+                continue
+            if word // 2 in currents:
+                raise ValueError(f"{path}: word {word} is given twice")
+            currents[word // 2] = abs(refh) + abs(refl)
+    missing = sorted(set(range(CODES)) - set(currents))
+    if missing:
+        raise ValueError(f"{path}: {len(missing)} of {CODES} codes missing, first {missing[0]}")
+    return currents
+
+
+def worst_code(currents):
+    """The code that draws the most reference current, the lowest one on a tie."""
+    if not currents:
+        raise ValueError("no codes to choose from")
+    return max(sorted(currents), key=lambda code: currents[code])
+
+
+def deck(header, netlist, code):
+    """The macro idle at one code with the strobe low, printing the average current of every supply and pad."""
+    lines = [f"Venbia idle current, code {code} with the clock stopped",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {ROOT / 'spice' / 'venbia.spice'}",
+             f".include {ROOT / 'benches' / 'sipm.sp'}",
+             f".include {ROOT / 'benches' / 'supplies.sp'}",
+             f".include {ROOT / 'benches' / 'code_source.sp'}",
+             "",
+             "* SUPPLIES, CODE AND TARGET",
+             "Xsupplies vddh vdd vrefh vrefl supplies",
+             f"Xcode 0 c0 c1 c2 c3 c4 c5 c6 c7 half code_source value={code} lsb_half=0",
+             "Vtarget target_src 0 0.8",
+             "Rtarget target_src target 1k",
+             "Rstrobe cmp_clk 0 200",
+             "",
+             "* MACRO AND LOAD",
+             "Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out venbia",
+             "Vbias vbias 0 28",
+             "Vfire fire 0 0",
+             "Xsipm out vbias fire sipm",
+             "",
+             ".control",
+             "set num_threads=1",
+             "save v.xsupplies.vvddh#branch v.xsupplies.vvdd#branch v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch",
+             "tran 50n 80u"]
+    window = f"from={AVERAGE_FROM:g} to={AVERAGE_TO:g}"
+    for name, source in (("high", "vvddh"), ("core", "vvdd"), ("reference_high", "vrefh"), ("reference_low", "vrefl")):
+        lines.append(f"meas tran {name} avg i(v.xsupplies.{source}) {window}")
+    lines += ["let current = 1e6*(abs(high) + abs(core) + abs(reference_high) + abs(reference_low))",
+              'echo "current_ua = $&current"',
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def idle_current(out_dir, header, netlist, code):
+    """Run the idle deck in out_dir and return the current it prints (uA)."""
+    deck_path = Path(out_dir) / "idle.sp"
+    deck_path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), code))
+    run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=out_dir, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (Path(out_dir) / "idle.log").write_text(log)
+    if run.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {run.returncode}, see {out_dir}/idle.log")
+    return parse_current(log)
+
+
+def parse_current(log):
+    """The one current_ua figure of an idle log, which must be a finite number."""
+    found = FIGURE.findall(log)
+    if len(found) != 1:
+        raise ValueError(f"expected one current_ua line in the idle log, found {len(found)}")
+    try:
+        current = float(found[0])
+    except ValueError:
+        raise ValueError(f"current_ua does not parse: {found[0]!r}") from None
+    if not math.isfinite(current):
+        raise ValueError(f"current_ua is not finite: {found[0]}")
+    return current
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Idle current of the macro at the code that draws the most reference current")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    try:
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not args.out or not header or not netlist:
+            raise RuntimeError("SIGNOFF_DIR (or --out), SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        out_dir = Path(args.out)
+        sweep_dir = out_dir / "sweep"
+
+        # WORST CODE
+        sweep = subprocess.run([sys.executable, str(ROOT / "tools" / "ladder_sweep.py"), "--out", str(sweep_dir), "--words", "even"])
+        if sweep.returncode != 0:
+            raise RuntimeError(f"the ladder sweep exited with {sweep.returncode}")
+        currents = read_sweep(sweep_dir / "ladder_sweep.csv")
+        code = worst_code(currents)
+        print(f"reference current at code {code}: {1e6 * currents[code]:.2f} uA (code 255: {1e6 * currents[255]:.2f} uA)")
+
+        # IDLE TRANSIENT
+        current = idle_current(out_dir, header, netlist, code)
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"idle: {error}", file=sys.stderr)
+        return 1
+    print(f"worst_code = {code}")
+    print(f"current_ua = {current:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
