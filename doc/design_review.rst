@@ -136,7 +136,7 @@ form.
      - The final current must lie in a window around the design current, a case
        starts from the zero-current state with the supplies up, and no clamp
        stands in for a missing crossing.
-     - ``startup``, fault ``open_startup_injector``.
+     - ``startup``, fault ``injector_open``.
    * - Power-up draws 2.8 mA from a reference pad at slow, shared by every channel.
      - serious
      - The switch drivers take their supply from a rail that stays off until VDD
@@ -172,3 +172,69 @@ form.
      - The production procedure accepts a saturated end code only within half an
        LSB of the range end.
      - Not built yet (``trim_procedure`` on ``signoff/pending``).
+
+Review of the corners work
+--------------------------
+
+The corners work (switch supply, drawn ladder, start-up and shifter repairs) was read
+again as a design review, with its whole sign-off run once more on a clean checkout
+and three short simulations. The table keeps the findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The idle bench reads 407.7 uA at code 255, but code 171 draws 486.4 uA at
+       typ, because the ladder's reference current peaks at alternating-bit codes
+       while VDDH hardly moves with code.
+     - serious
+     - The idle bench sweeps the ladder alone over all 256 codes by operating
+       point, runs the macro at the code of the largest pad current and counts
+       both reference pads.
+     - ``idle`` (row ``idle_current``, typ).
+   * - A ladder model of nine fixed bit weights reads 2.45 mV high at code 255 at
+       slow and 3.1 to 3.8 mV off below the carries at typ and fast, because the
+       switch resistance differs between the VREFH and VREFL states.
+     - serious
+     - The Verilog-A model holds the ladder as its network, each unit and each
+       leg's switch resistance in both states, fitted at each corner from the
+       ladder-alone sweep of all 512 words.
+     - ``model`` (row ``model_agreement``, 32 codes including both sides of the
+       carries at 64, 128 and 192), fault ``weak_output_source``.
+   * - The corner crossings were not run. At fast, 85 C, VDD 1.08 V and VDDH
+       3.0 V the loop reads 74.7 deg and the switch supply releases at VDD
+       0.744 V.
+     - serious
+     - Run the shortest bench of each block at every crossing, and keep a failing
+       case as a row or list it.
+     - Not run yet (``corner_crossings`` on ``signoff/pending``).
+   * - Nothing judges the switch supply's thresholds, so a sample that released
+       above the 1.08 V core minimum would leave every leg open.
+     - moderate
+     - The bench reads the VDD release with VDDH up and the VDDH release with VDD
+       up, both from an operating point with the supplies up.
+     - Project rows ``switch_vdd_release`` (every corner),
+       ``switch_vdd_release_mismatch`` (20 samples at slow) and
+       ``switch_vddh_release`` (2.8 V, every corner).
+   * - In the 1 ms ramp cases nothing checks that the switch rails release and OUT
+       reaches its code.
+     - minor
+     - Each start-up case prints OUT's error at its end, and a case whose OUT still
+       moves by 0.1 LSB over its last 4 us fails.
+     - Project row ``startup_out_error`` (1 LSB, every corner).
+   * - A pulse of half the charge would still pass the settling rows.
+     - minor
+     - The settling bench prints the charge of each of its three pulses.
+     - Project row ``settling_charge`` (8 pC within 5 %, every corner).
+   * - The sign-off took 192 CPU-minutes before the model and the flow, 86 of them
+       in the 400 shifter runs.
+     - serious
+     - The shifters bench starts from the all-zero state with ``uic`` instead of a
+       failing operating point and its fallback, and integrates with trap, which
+       takes about a third fewer Newton iterations with delays within 1.1 ps of
+       gear's.
+     - The CPU time of the whole ``.ci/run``, measured with ``/usr/bin/time``.

@@ -301,6 +301,62 @@ df9063f, with `method=gear maxord=1` and the dwell changed, outside CI.
 ngspice prints an error for each failed try of an operating point, so `signoff sim`
 reports such a run as failed and runs no post.
 
+The slow record now comes from the ladder alone. Its operating points converge at
+every corner (512 words in about 10 s at slow), and the transfer of all 256 codes
+follows through the buffer fitted at the same corner (`model_transfer`). At slow it
+gives a DNL of 0.086 LSB and a smallest step of 0.914 LSB on nominal devices, and the
+smallest step agrees with the ladder's own carry step from 127 to 128 (0.914 LSB).
+A transistor count of the whole macro over all 256 codes at slow is still not
+obtained.
+
+## Macro operating points for the model comparison
+
+From the guesses of `linearity_full.sp` with `itl1=1000`, Newton failed at code 26
+at slow, and still failed with OUT guessed at its settled transient value (0.634 V)
+and gmin and source stepping off. ngspice named singular ladder and bias nodes, and
+the transient fallback returned nan after about 150 s a code. The model bench counts
+its 32 codes in one transient with 2 us dwells, and reads each level before the next
+code.
+
+With first-order gear that count took 456 CPU-s at slow and 467 at typ, 26,600 time
+points, about 400 of each code edge's 700 within 1 ns of the edge. Code edges of 10 ns
+instead of 100 ps made it slower (542 s). Second-order gear runs the same count in 77
+s at typ and fast and 86 s at slow, with levels within 1 uV of first order and a
+drift of at most 72 uV over the last quarter of a dwell (slow).
+
+At slow the count's first point, with every supply at zero, fell back to ngspice's
+transient operating point ("singular matrix" at xsup.gn), and the log check rejected
+the run. The count starts from the true state with `uic`, and `.ic` holds the SiPM
+cathode at its 28 V bias.
+
+## Singular-matrix warnings in the buffer runs
+
+The buffer runs of fast sample 2 printed "singular matrix: check node
+n.xbuf.xrz.nr1#i2" before gmin stepping completed, and the first log check failed
+the run. Only a transient fallback, a stopped transient, an abort or an ngspice error
+line now fails a run.
+
+## Sign of the forced output current
+
+The first buffer fit read the forced current from the force source's side, so it fell
+as OUT rose and the divider resistance came out negative. The deck now reads the
+current that OUT delivers.
+
+## Switch supply bench over slow mismatch samples
+
+Started from zero supplies, the switch supply bench lost 3 to 9 of 20 slow samples to
+"timestep too small" at VDD. The stops came while VDDH rose in 0.2 us, and while the
+nine shifter latches resolved on the slow VDD ramp (VDD 0.5 to 0.7 V). Which samples
+stopped changed with every small change to the deck, so none of these was a fix: 1 nF
+on VDD, 0.5 Ohm in place of 100 Ohm, a 1 us VDDH rise, `rshunt=1e12`, `gmin=1e-10`,
+looser `vntol` and `abstol`, trapezoidal integration, and first-order gear at reltol
+1e-3 (9 of 20 still stopped). First-order gear at 1e-4 ran the five samples tried, at
+four times the run time. The bench now starts from the operating point with both
+supplies up, so the latches never resolve on a ramp. VDD ramps down for the hold
+threshold and up for the release, and the VDDH ramp follows with VDD up. All 20
+samples run, the slow nominal release is unchanged (0.875 V), and a run costs about
+15 CPU-s.
+
 ## Ladder layout
 
 The first DRC run found metal off the 5 nm grid, because floating-point coordinates
