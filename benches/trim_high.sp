@@ -17,10 +17,18 @@ Xchannel target_src out done busy out_of_range tap half channel_rig
 
 .save v(out) v(target_src) v(done) v(out_of_range)
 
+* SOLVER
+* Trapezoidal integration, and a step ceiling of 500 ns in place of the
+* print step: with the 20 ns ceiling that a bare tran sets, the quiet parts
+* of every clock period took as many points as its edges. Both together
+* halve the run time and leave every result within 1e-4 LSB
+* (doc/failures.md, Run time of the trim searches).
+.option method=trap
+
 * The search starts at 20 us and ends about 90 us later.
 .control
 set num_threads=1
-tran 20n 116u
+tran 20n 116u 0 500n
 let lsb = 2*4.4921875e-3
 meas tran target find v(target_src) at=114u
 meas tran final find v(out) at=114u

@@ -21,11 +21,19 @@ Strack copy held half 0 track
 Chold held 0 10p
 .model track sw vt=0.6 vh=0.1 ron=1k roff=1e15
 
+* SOLVER
+* Trapezoidal integration, and a step ceiling of 500 ns in place of the
+* print step: with the 20 ns ceiling that a bare tran sets, the quiet parts
+* of every clock period took as many points as its edges. Both together
+* halve the run time and leave every result within 1e-4 LSB
+* (doc/failures.md, Run time of the trim searches).
+.option method=trap
+
 .save v(out) v(target_src) v(done) v(held) v(tap) v(half)
 
 .control
 set num_threads=1
-tran 20n 216u
+tran 20n 216u 0 500n
 let lsb = 2*4.4921875e-3
 meas tran tap255 find v(held) at=114u
 meas tran target find v(target_src) at=214u

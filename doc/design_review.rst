@@ -236,5 +236,7 @@ and three short simulations. The table keeps the findings in the same form.
      - The shifters bench starts from the all-zero state with ``uic`` instead of a
        failing operating point and its fallback, and integrates with trap, which
        takes about a third fewer Newton iterations with delays within 1.1 ps of
-       gear's.
+       gear's. The channel and trim benches integrate with trap under a 500 ns
+       step ceiling instead of the 20 ns print step, which halves their run time
+       and moves no result by more than 2.3e-5 LSB.
      - The CPU time of the whole ``.ci/run``, measured with ``/usr/bin/time``.

@@ -395,3 +395,24 @@ min` at fast, and the reader checks that every path is marked with that corner.
 Under `make -C $FLOW_HOME` the final report's OpenRCX step wrote `venbia_trim.totCap`
 into the current folder, which is read-only for the project. The flow now runs as
 `make -C build/flow -f $FLOW_HOME/Makefile`.
+
+## Run time of the trim searches
+
+With the model, the flow and the new rows the whole `.ci/run` took 199.9 CPU-minutes
+on 8 cores (commit b0f39f2, 2026-12-23 23:19 to 23:45), at the 200-minute budget. The
+channel and trim benches took 60 of them in 13 runs. A bare `tran 20n 420u` caps the
+step at the 20 ns print step, so the quiet part of every 4 us clock period took as
+many points as its edges: trim_high sample 1 at typ had 12,217 time points over
+116 us. Each of the 13 runs was repeated outside CI (2026-12-23 23:52 to 00:13, 8
+runs at a time):
+
+| Setting | channel, 3 corners | trim_mid, 5 samples | trim_high, 5 samples | Results |
+|---|---|---|---|---|
+| gear, 20 ns ceiling (the sign-off run) | 550 CPU-s a run | 269 | 127 | as signed off |
+| trap, 20 ns ceiling | 392 to 412 | 183 to 200 | 110 to 123 | identical |
+| gear, 500 ns ceiling | 375 to 399 | 183 to 203 | 98 to 112 | within 7e-5 LSB |
+| trap, 500 ns ceiling | 265 to 280 | 121 to 132 | 69 to 72 | within 2.3e-5 LSB |
+
+The three benches now integrate with trap under a 500 ns ceiling. The step is still
+set by the truncation error at reltol 1e-4, and every code, clock and supply edge is a
+breakpoint.
