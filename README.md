@@ -98,6 +98,12 @@ The switch drivers of every shifter take their supply from `switch_supply`, whic
 holds every ladder switch open until VDD and VDDH are valid and then ramps the rails
 in about 1 us (1.08 us typical, 1.19 us slow, 0.95 us fast).
 
+Some printed figures are checks of a bench itself and no row holds them: the switch
+supply's VDD hold level (about 33 mV below its release) and rail ramp time, the model
+fit's residual at the ladder output (1.05 to 6.96 uV) and the drift of the macro's
+levels over the last quarter of each dwell (3.2 to 71.7 uV, where the bench fails a
+run above 200 uV), and the worst code of the model and idle benches.
+
 The runs of that sign-off add up to 161 minutes, each on one thread on the loaded
 8-core machine (from the time stamps of each run's deck and log):
 
