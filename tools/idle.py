@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import os
 import re
@@ -7,9 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tools import ladder_sweep
+
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 256
-COLUMNS = ("word", "out_v", "refh_a", "refl_a")
 AVERAGE_FROM = 60e-6
 AVERAGE_TO = 80e-6
 FIGURE = re.compile(r"^current_ua = (\S+)$", re.MULTILINE)
@@ -17,29 +20,8 @@ FIGURE = re.compile(r"^current_ua = (\S+)$", re.MULTILINE)
 
 def read_sweep(path):
     """Current of both reference pads (A) for each code with HALF low, from ladder_sweep.csv."""
-    currents = {}
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None or tuple(header) != COLUMNS:
-            raise ValueError(f"{path}: expected the columns {','.join(COLUMNS)}")
-        for fields in reader:
-            if not fields:
-                continue
-            try:
-                if len(fields) != len(COLUMNS):
-                    raise ValueError
-                word = int(fields[0])
-                _, refh, refl = (float(field) for field in fields[1:])
-            except ValueError:
-                raise ValueError(f"{path}: line that does not parse: {','.join(fields)}") from None
-            if not 0 <= word < 2 * CODES or not math.isfinite(refh) or not math.isfinite(refl):
-                raise ValueError(f"{path}: bad word or current in: {','.join(fields)}")
-            if word % 2:
-                continue
-            if word // 2 in currents:
-                raise ValueError(f"{path}: word {word} is given twice")
-            currents[word // 2] = abs(refh) + abs(refl)
+    currents = {word // 2: abs(refh) + abs(refl)
+                for word, _, refh, refl in ladder_sweep.read_csv(path) if word % 2 == 0}
     missing = sorted(set(range(CODES)) - set(currents))
     if missing:
         raise ValueError(f"{path}: {len(missing)} of {CODES} codes missing, first {missing[0]}")

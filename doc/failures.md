@@ -416,3 +416,16 @@ runs at a time):
 The three benches now integrate with trap under a 500 ns ceiling. The step is still
 set by the truncation error at reltol 1e-4, and every code, clock and supply edge is a
 breakpoint.
+
+## Settling charge judged at one code
+
+The settling bench printed only the smallest of its three charges, so a row with an
+upper bound would have judged that pulse alone. It now prints the charge of each of
+the three pulses (codes 0, 128 and 255) under `charge_pc`.
+
+## Kit cells in a command bench
+
+A command bench's netlist holds only the cells that it lists, so the idle deck that
+`tools/idle.py` writes cannot use the kit buffer that held CMP_CLK low in the old idle
+deck. The strobe pin is held low through 200 Ohm instead, like the code pins of the
+static benches.
