@@ -78,9 +78,17 @@ picture: layout
 model:
 	signoff sim $(CONFIG) model model_transfer --corner $(CORNER) --out $(WORK)/model-$(CORNER) -j 2
 
-trim:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# PRODUCTION TRIM
+# The file is checked before anything runs. Each channel's model is fitted to
+# its own mismatch sample of the macro (channel N is sample N), and the search
+# then runs in Icarus against that model.
+CHANNELS   ?= 16
+TRIM_CASES ?= tests/cases/trim_channels.toml
+
+trim: rtl
+	$(PYTHON) tools/trim.py --cases $(TRIM_CASES) --channels $(CHANNELS) check > /dev/null
+	signoff sim $(CONFIG) trim_fit --corner typ --samples $(CHANNELS) --out $(WORK)/trim-fit -j $(JOBS)
+	$(PYTHON) tools/trim.py --cases $(TRIM_CASES) --channels $(CHANNELS) run --fits $(WORK)/trim-fit/spec/trim_fit --out $(WORK)/trim --jobs $(JOBS)
 
 # CI
 test: rtl layout
@@ -95,3 +103,15 @@ pending:
 
 clean:
 	rm -rf build
+
+# DATASHEET PLOTS
+# Runs its own simulations under build/plots and writes doc/plots/*.png.
+# The full set includes the 400 shifter runs, about 70 CPU-minutes.
+.PHONY: plots
+VENV       := build/venv
+PLOTS_JOBS ?= 3
+
+plots:
+	@test -x $(VENV)/bin/python || python3 -m venv $(VENV)
+	@$(VENV)/bin/python -c "import matplotlib, numpy" 2>/dev/null || $(VENV)/bin/pip install -q --disable-pip-version-check matplotlib numpy
+	$(VENV)/bin/python tools/plots.py -j $(PLOTS_JOBS)

@@ -83,6 +83,7 @@ foreach value 0 255
   let loop = -v(tap)/v(fb)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+  wrdata loop_{$value}.txt loop_db loop_deg
   let open_db = db(-v(out)/v(fb))
   meas ac ugf_hz when loop_db=0 fall=1
   meas ac phase_deg find loop_deg when loop_db=0 fall=1

@@ -72,6 +72,7 @@ xsipm255 out255 bias255 fire sipm
 set num_threads=1
 save out0 out128 out255 fire v.xsipm0.vcharge#branch v.xsipm128.vcharge#branch v.xsipm255.vcharge#branch
 run
+wrdata settling.txt out0 out128 out255
 
 * FINAL VALUES
 * meas in .control takes no parameters, so the window end (fire_at plus

@@ -398,8 +398,8 @@ def bench_lines(vddh, vdd):
             "Xsipm out vbias fire sipm"]
 
 
-def model_card(ladder, buffer):
-    values = {**ladder.card(), **buffer.card()}
+def model_card(ladder, buffer, **more):
+    values = {**ladder.card(), **buffer.card(), **more}
     lines = [".model channel venbia"]
     lines += [f"+ {name}={float(value):.10g}" for name, value in values.items()]
     return "\n".join(lines)

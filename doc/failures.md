@@ -426,6 +426,39 @@ the three pulses (codes 0, 128 and 255) under `charge_pc`.
 ## Kit cells in a command bench
 
 A command bench's netlist holds only the cells that it lists, so the idle deck that
-`tools/idle.py` writes cannot use the kit buffer that held CMP_CLK low in the old idle
-deck. The strobe pin is held low through 200 Ohm instead, like the code pins of the
-static benches.
+`tools/idle.py` writes has no kit buffer to hold CMP_CLK low, as the old idle deck
+had. The strobe pin is held low through 200 Ohm instead, like the code pins of the
+static benches. A kit cell can be listed in a command bench's `cell` like a block of
+the macro, and the trim benches list `sg13g2_buf_2` for their strobe and logic pins.
+
+## Mismatch sample of a fitted channel
+
+The production trim fits the model to one mismatch sample and then compares its search
+with the macro's search on the same sample. The kit draws each device's mismatch when
+the netlist is expanded, in the order of the instances, so the same seed gives another
+sample in any deck that places other kit devices ahead of the macro. At seed 3 and
+code 128, one rppd and one hv NMOS placed ahead of the macro moved TAP from 0.775306
+to 0.775076 V in an operating point, while the same two devices placed after it left
+every node unchanged. The fit deck and the macro's search deck (`tools/channel_fit.py`,
+`tools/trim.py`) therefore open with the same macro instance, `venbia_open` with FB on
+TAP, and place the kit cells of the strobe and the logic after it. The ladder network,
+the buffer's offset and ratio and the comparator's offset are all read from that
+instance, and the ladder-alone sweep and the comparator bench are not used for a
+sample.
+
+## Comparator trials of the channel fit
+
+The channel fit finds the comparator's offset by bisection, each trial a 1 us
+transient from an operating point of the whole macro. With KLU, two of the twelve
+trial operating points of sample 1 at typ failed gmin and source stepping and fell
+back to a transient operating point, which the fit refuses. With Sparse 1.3 and trap
+every trial converged, and the offset moved from 0.215 mV (with the failed trials) to
+0.223 mV. The fit deck selects Sparse and trap.
+
+## Search record overwritten by a measure
+
+The first model search wrote a flat OUT into its record. Its measures were named after
+the nodes that they read (`meas tran out find v(out)`), and in ngspice a vector of
+that name then stands for `v(out)`, so the `wrdata` that followed wrote the measured
+value at every time point. The record is now written before the measures, which are
+named `out_v`, `done_v` and so on.
