@@ -4,7 +4,8 @@ TEMP    ?=
 SEEDS   ?= 200
 JOBS    ?= $(shell nproc)
 VDD     ?= 1.08
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  ?= $(VENV)/bin/python
 WORK    := build/work
 GDS     := build/layout/ladder.gds
 PYTHON_EXE ?= python3
@@ -12,12 +13,19 @@ PYTHON_EXE ?= python3
 RTL     := rtl/venbia_trim.sv
 VVP     := build/rtl/venbia_trim.vvp
 
-.PHONY: all size rtl logic sim mc-shifter linearity-full layout picture trim test pending clean
+.PHONY: all venv size rtl logic sim mc-shifter linearity-full layout picture trim test pending clean
 
 all: rtl
 
+# PYTHON PACKAGES
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest gdstk numpy matplotlib
+
 # SIZING
-size:
+size: venv
 	$(PYTHON) tools/size.py --tables build/size --out spice/sizes.spice
 
 # TRIM LOGIC
@@ -50,24 +58,28 @@ flow:
 	bash flow/run.sh
 
 # CHANNEL AND BLOCK RUNS
-sim: rtl
+sim: rtl $(GDS)
 	signoff sim $(CONFIG) channel --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP)) --out $(WORK)/sim -j 1
 
-mc-shifter:
+mc-shifter: $(GDS)
 	signoff sim $(CONFIG) shifters --corner slow --samples $(SEEDS) --at vdd=$(VDD) --at vddh=3.0,3.6 --out $(WORK)/mc-shifter-$(VDD) -j $(JOBS)
 
 # LINEARITY, ALL 256 CODES
 # Outside CI: every code from its own operating point, and the carry bench, on the
 # same two mismatch samples.
-linearity-full:
+linearity-full: $(GDS)
 	signoff sim $(CONFIG) linearity linearity_full --corner $(CORNER) --samples 2 --out $(WORK)/linearity-full-$(CORNER) -j 2
 	@grep -H . $(WORK)/linearity-full-$(CORNER)/spec/linearity*/*/post.log
 
 # LAYOUT
 # gdstk runs in the project's Python, the kit's PCells and the picture in KLayout's.
-layout:
+layout: venv
 	$(PYTHON) tools/ladder_layout.py --out $(GDS)
 	signoff extract signoff/ladder.toml ladder
+
+# The benches simulate the extracted ladder, so they need its drawing.
+$(GDS): | venv
+	$(PYTHON) tools/ladder_layout.py --out $(GDS)
 
 picture: layout
 	$(PYTHON_EXE) tools/ladder_layout.py --out $(GDS) --picture doc/ladder_layout.png
@@ -75,7 +87,7 @@ picture: layout
 # MODEL
 # Fits the Verilog-A model at one corner and compares it with the macro at 32 codes.
 .PHONY: model
-model:
+model: $(GDS)
 	signoff sim $(CONFIG) model model_transfer --corner $(CORNER) --out $(WORK)/model-$(CORNER) -j 2
 
 # PRODUCTION TRIM
@@ -85,13 +97,13 @@ model:
 CHANNELS   ?= 16
 TRIM_CASES ?= tests/cases/trim_channels.toml
 
-trim: rtl
+trim: rtl $(GDS) venv
 	$(PYTHON) tools/trim.py --cases $(TRIM_CASES) --channels $(CHANNELS) check > /dev/null
 	signoff sim $(CONFIG) trim_fit --corner typ --samples $(CHANNELS) --out $(WORK)/trim-fit -j $(JOBS)
 	$(PYTHON) tools/trim.py --cases $(TRIM_CASES) --channels $(CHANNELS) run --fits $(WORK)/trim-fit/spec/trim_fit --out $(WORK)/trim --jobs $(JOBS)
 
 # CI
-test: rtl layout
+test: venv rtl layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
@@ -108,10 +120,8 @@ clean:
 # Runs its own simulations under build/plots and writes doc/plots/*.png.
 # The full set includes the 400 shifter runs, about 70 CPU-minutes.
 .PHONY: plots
-VENV       := build/venv
 PLOTS_JOBS ?= 3
 
-plots:
-	@test -x $(VENV)/bin/python || python3 -m venv $(VENV)
-	@$(VENV)/bin/python -c "import matplotlib, numpy" 2>/dev/null || $(VENV)/bin/pip install -q --disable-pip-version-check matplotlib numpy
-	$(VENV)/bin/python tools/plots.py -j $(PLOTS_JOBS)
+plots: venv rtl $(GDS)
+	@$(PYTHON) -c "import matplotlib, numpy" 2>/dev/null || $(VENV)/bin/pip install -q --disable-pip-version-check matplotlib numpy
+	$(PYTHON) tools/plots.py -j $(PLOTS_JOBS)
