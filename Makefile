@@ -1,6 +1,9 @@
 CONFIG  := signoff/venbia.toml
 CORNER  ?= typ
 TEMP    ?=
+# TEMP names the temporary folder of iverilog and other tools, so the corner
+# temperature given on the command line must stay out of their environment.
+unexport TEMP
 SEEDS   ?= 200
 JOBS    ?= $(shell nproc)
 VDD     ?= 1.08

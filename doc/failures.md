@@ -462,3 +462,12 @@ the nodes that they read (`meas tran out find v(out)`), and in ngspice a vector 
 that name then stands for `v(out)`, so the `wrdata` that followed wrote the measured
 value at every time point. The record is now written before the measures, which are
 named `out_v`, `done_v` and so on.
+
+## make sim with a temperature on a clean clone
+
+`make sim CORNER=slow TEMP=-40` stopped on a clean clone before any simulation, with
+"iverilog: Error opening temporary file -40/...". Make passes a variable given on its
+command line into the environment of every recipe, and iverilog takes TEMP as its
+temporary folder, so the trim logic could not be compiled. In a tree where the logic
+was already compiled the target worked, which hid the fault. The Makefile now keeps
+TEMP out of the recipes' environment (`unexport TEMP`).
