@@ -211,7 +211,10 @@ and three short simulations. The table keeps the findings in the same form.
      - serious
      - Run the shortest bench of each block at every crossing, and keep a failing
        case as a row or list it.
-     - Not run yet (``corner_crossings`` on ``signoff/pending``).
+     - ``tools/crossings.sh``, outside CI, at four crossings (README, Corner
+       crossings). Every figure met its row. The noise estimate at code 128 with
+       slow transistors and bcs passives is not obtained and stays on
+       ``signoff/pending``.
    * - Nothing judges the switch supply's thresholds, so a sample that released
        above the 1.08 V core minimum would leave every leg open.
      - moderate

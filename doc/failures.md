@@ -446,14 +446,21 @@ the buffer's offset and ratio and the comparator's offset are all read from that
 instance, and the ladder-alone sweep and the comparator bench are not used for a
 sample.
 
-## Comparator trials of the channel fit
+## Operating points of the channel fit
 
-The channel fit finds the comparator's offset by bisection, each trial a 1 us
-transient from an operating point of the whole macro. With KLU, two of the twelve
-trial operating points of sample 1 at typ failed gmin and source stepping and fell
-back to a transient operating point, which the fit refuses. With Sparse 1.3 and trap
-every trial converged, and the offset moved from 0.215 mV (with the failed trials) to
-0.223 mV. The fit deck selects Sparse and trap.
+The first channel fit took an operating point of the whole macro at each of its
+words and found the comparator's offset by bisection, each trial a 1 us transient
+from an operating point. With KLU, two of the twelve trial operating points of sample
+1 at typ failed gmin and source stepping and fell back to a transient operating point,
+which the fit refuses. With Sparse 1.3 and trap every trial of that sample converged,
+but in the first 16-channel run the fourth word's operating point of sample 5 failed
+every fallback and the run stopped. The fit now takes both parts from transients that
+start with the supplies at zero, like the macro count of the model bench: a count
+through the 20 words, 2 us each, read at the end of each dwell, and a second run at
+code 128 in which TARGET steps about TAP in 0.1 mV steps with one strobe a step. Both
+give the same buffer offset and ratio as the operating points within 0.2 uV, and
+offsets within one step of the bisection's, on samples 1 and 2. All 16 samples then
+fitted.
 
 ## Search record overwritten by a measure
 
@@ -471,3 +478,26 @@ command line into the environment of every recipe, and iverilog takes TEMP as it
 temporary folder, so the trim logic could not be compiled. In a tree where the logic
 was already compiled the target worked, which hid the fault. The Makefile now keeps
 TEMP out of the recipes' environment (`unexport TEMP`).
+
+## Noise operating point at a crossing
+
+At the crossing of slow transistors (-40 C, VDD 1.08 V, VDDH 3.0 V) with bcs resistors
+and capacitors, the noise deck finds no operating point at code 128. Dynamic gmin,
+true gmin and source stepping fail, and the transient fallback stops with "timestep
+too small". Codes 0 and 255 converge at once there (81.2 and 87.8 uV), and code 128
+converges at the slow corner itself. The deck's guesses (`.nodeset`) come from the
+end of a ramp at the slow corner with wcs resistors, and bcs rppd raises the bias
+current by about (286/234)^2 = 1.5. The circuit itself settles at code 128 at this
+crossing: the settling, start-up and trim_mid benches all end on that code. These
+tries all failed in the same way, each on a copy of the crossing's code-128 deck:
+
+| Try | Change |
+|---|---|
+| 1 | `itl1=1000 gminsteps=100 srcsteps=100` |
+| 2 | `reltol=1e-3` |
+| 3 | `itl1=500 gminsteps=20 srcsteps=20 noopiter` (it also lost code 0) |
+| 4 | bias guesses moved for the larger current (VBN 1.0 V, VBP, IBUF, ICMP and VLIM 50 to 100 mV lower) |
+| 5 | no guesses for the comparator |
+| 6 | no guesses for the bias |
+
+The estimate stays on `signoff/pending` as `crossing_noise_slow_fast_passives`.
