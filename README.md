@@ -24,70 +24,72 @@ break-before-make switch drive carry it into the 3.3 V domain.
 
 ## Results
 
-The ladder figures come from its extracted layout (capacitance only), the model rows
-from the Verilog-A model fitted at each corner, and everything else from the schematic
-with estimated wire loads. Unless a note says otherwise, the figures are from the
-sign-off run inside `.ci/run` on a clean clone of commit 4d24070 (2026-12-24, 00:16 to
-00:38), which ended SIGNOFF PASS on both configurations with every planted fault
-caught. The whole `.ci/run` took 163 CPU-minutes (161.6 user and 1.6 system, from
-`/usr/bin/time`) and 21 minutes on 8 cores. The share of each bench is listed below
-the table.
+Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of
+commit 166b52f (2026-12-24, 03:42 to 04:09), which ended SIGNOFF PASS on both configurations with every
+planted fault caught, unless a note names another run. The netlist column says what
+was simulated: the macro's schematic with estimated wire loads and the ladder's
+extracted layout (capacitance only), the ladder alone as extracted, the Verilog-A
+model fitted at the same corner, or the logic.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| Zero error, code 0 | within 20 mV | 0.12 mV | 0.07 mV | 0.16 mV | met |
-| Full-scale error, code 255 | within 20 mV | 0.43 mV | 0.45 mV | 0.40 mV | met |
-| DNL, 20 mismatch samples (5) | 0.5 LSB (stretch 0.25) | 0.050 to 0.202 LSB | | | met |
-| Smallest step, 20 samples (5) | above 0 | 0.798 to 0.950 LSB | | | met |
-| Divider ratio, 20 samples (5, project row) | 2 within 0.06 % | 1.99930 to 2.00040 | | | met |
-| Ladder alone, DNL of all 256 codes, 20 samples (project row) | 0.5 LSB | 0.046 to 0.207 LSB | 0.042 to 0.201 LSB | 0.052 to 0.217 LSB | met |
-| Ladder alone, smallest step of all 256 codes, 20 samples (project row) | above 0 | 0.793 to 0.955 LSB | 0.799 to 0.958 LSB | 0.783 to 0.948 LSB | met |
-| 256-code transfer, ladder sweep through the fitted buffer, DNL (model, project row) | 0.5 LSB | 0.092 LSB | 0.086 LSB | 0.102 LSB | met |
-| Same, smallest step (model, project row) | above 0 | 0.908 LSB | 0.914 LSB | 0.898 LSB | met |
-| Shifter failures, 200 samples (6) | 0 | | 0 at 3.0 V and at 3.6 V | | met |
-| Shifter delay, 200 samples (6) | 5 ns | | 1.92 to 2.00 ns (3.0 V), 1.83 to 1.90 ns (3.6 V) | | met |
-| Settling after the 8 pC pulse (1) | 2 us (1 us stretch) | 0.60 us | 0.68 us | 0.53 us | met |
-| Charge of the pulse, three codes (project row) | 8 pC within 5 % | 8.05 to 8.10 pC | 8.05 to 8.10 pC | 8.06 to 8.10 pC | met |
-| Buffer phase margin (2) | 55 deg | 78.2 deg | 79.8 deg | 75.5 deg | met |
-| Bias start-up (3) | 10 us | 0.08 us | 0.11 us | 0.06 us | met |
-| Peak reference-pad current at power-up (3, project row) | 100 uA | 25 uA | 23 uA | 26 uA | met |
-| OUT error at the end of each start-up case (3, project row) | 1 LSB | 0.036 LSB | 0.054 LSB | 0.029 LSB | met |
-| Switch supply release, VDD rising with VDDH up (project row) | 1.0 V | 0.811 V | 0.875 V | 0.751 V | met |
-| Same, 20 samples at slow (project row) | 1.0 V | | 0.854 to 0.893 V | | met |
-| Switch supply release, VDDH rising with VDD up (project row) | 2.8 V | 2.17 V | 2.56 V | 1.76 V | met |
-| Trim error, typical corner | within 1 LSB | 0.24 LSB | | | met |
-| Trim error, every corner | within 1 LSB | 0.24 LSB | -0.26 LSB | 0.25 LSB | met |
-| Mid-scale trim, 5 samples (5, project row) | within 1 LSB | -0.49 to +0.49 LSB | | | met |
-| Trim near code 250, 5 samples (5, project row) | within 1 LSB | -0.44 to +0.57 LSB | | | met |
-| Comparator offset, 20 samples (4, 5) | within 2 mV | -0.45 to +0.69 mV | -0.002 mV (7) | +0.002 mV (7) | met |
-| Output noise, 10 kHz to 100 MHz (2, .noise estimate) | 250 uV | 94 uV | 81 uV | 135 uV | met |
-| Idle current at the code of the largest reference current (6) | 500 uA | 488 uA (code 85) | 384 uA (code 171) (8) | 630 uA (code 85) (8) | met at typ |
-| Model agreement, 32 codes | within 2 mV | 0.084 mV | 0.062 mV | 0.139 mV | met |
-| Logic bench, reset test (9) | 0, 0 | 0, 0 | | | met |
-| Logic setup slack at the flow's slow corner, 5 % derate (10) | 0 ns | 997.69 ns | | | met |
-| Logic hold slack at the flow's fast corner, 5 % derate (10) | 0 ns | 0.093 ns | | | met |
-| Logic routing violations (10) | 0 | 0 | | | met |
-| Ladder alone, carry step 127 to 128 (`signoff/ladder.toml`) | 0.5 to 1.5 LSB | 0.908 LSB | 0.914 LSB | 0.898 LSB | met |
-| Ladder alone, carry settling to 0.05 LSB | 500 ns | 94 ns | 101 ns | 86 ns | met |
+| Row | Limit | Typical | Slow | Fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Zero error, code 0 | within 20 mV | 0.12 mV | 0.07 mV | 0.16 mV | schematic, extracted ladder | met |
+| Full-scale error, code 255 | within 20 mV | 0.43 mV | 0.45 mV | 0.40 mV | schematic, extracted ladder | met |
+| DNL, 20 mismatch samples (4) | 0.5 LSB (stretch 0.25) | 0.050 to 0.202 LSB | | | schematic, extracted ladder | met |
+| Smallest step, 20 samples (4) | above 0 | 0.798 to 0.950 LSB | | | schematic, extracted ladder | met |
+| Divider ratio, 20 samples (4, project row) | 2 within 0.06 % | 1.99930 to 2.00040 | | | schematic, extracted ladder | met |
+| Ladder alone, DNL of all 256 codes, 20 samples (project row) | 0.5 LSB | 0.046 to 0.207 LSB | 0.042 to 0.201 LSB | 0.052 to 0.217 LSB | extracted ladder | met |
+| Ladder alone, smallest step of all 256 codes, 20 samples (project row) | above 0 | 0.793 to 0.955 LSB | 0.799 to 0.958 LSB | 0.783 to 0.948 LSB | extracted ladder | met |
+| 256-code transfer, ladder sweep through the fitted buffer, DNL (project row) | 0.5 LSB | 0.092 LSB | 0.086 LSB | 0.102 LSB | model | met |
+| Same, smallest step (project row) | above 0 | 0.908 LSB | 0.914 LSB | 0.898 LSB | model | met |
+| Shifter failures, 200 samples (5) | 0 | | 0 at 3.0 V and at 3.6 V | | schematic, extracted ladder | met |
+| Shifter delay, 200 samples (5) | 5 ns | | 1.92 to 2.00 ns (3.0 V), 1.83 to 1.90 ns (3.6 V) | | schematic, extracted ladder | met |
+| Settling after the 8 pC pulse | 2 us (1 us stretch) | 0.60 us | 0.68 us | 0.53 us | schematic, extracted ladder | met |
+| Charge of the pulse, three codes (project row) | 8 pC within 5 % | 8.05 to 8.10 pC | 8.05 to 8.10 pC | 8.06 to 8.10 pC | schematic, extracted ladder | met |
+| Buffer phase margin (1) | 55 deg | 78.2 deg | 79.8 deg | 75.5 deg | schematic, extracted ladder | met |
+| Bias start-up (2) | 10 us | 0.08 us | 0.11 us | 0.06 us | schematic, extracted ladder | met |
+| Peak reference-pad current at power-up (2, project row) | 100 uA | 25 uA | 23 uA | 26 uA | schematic, extracted ladder | met |
+| OUT error at the end of each start-up case (2, project row) | 1 LSB | 0.036 LSB | 0.054 LSB | 0.029 LSB | schematic, extracted ladder | met |
+| Switch supply release, VDD rising with VDDH up (project row) | 1.0 V | 0.811 V | 0.875 V | 0.751 V | schematic | met |
+| Same, 20 samples at slow (project row) | 1.0 V | | 0.854 to 0.893 V | | schematic | met |
+| Switch supply release, VDDH rising with VDD up (project row) | 2.8 V | 2.17 V | 2.56 V | 1.76 V | schematic | met |
+| Trim error, typical corner | within 1 LSB | 0.24 LSB | | | schematic, extracted ladder, logic in Icarus | met |
+| Trim error, every corner | within 1 LSB | 0.24 LSB | -0.26 LSB | 0.25 LSB | schematic, extracted ladder, logic in Icarus | met |
+| Mid-scale trim, 5 samples (4, project row) | within 1 LSB | -0.49 to +0.49 LSB | | | schematic, extracted ladder, logic in Icarus | met |
+| Trim near code 250, 5 samples (4, project row) | within 1 LSB | -0.44 to +0.57 LSB | | | schematic, extracted ladder, logic in Icarus | met |
+| Trim code on the model less the code on the macro, channels 1 and 2 of the production trim (4, project row) | 1 | 0 and 0 | | | model and schematic, same mismatch sample | met |
+| Comparator offset, 20 samples (3, 4) | within 2 mV | -0.45 to +0.69 mV | -0.002 mV (6) | +0.002 mV (6) | schematic | met |
+| Output noise, 10 kHz to 100 MHz (1, .noise estimate) | 250 uV | 94 uV | 81 uV | 135 uV | schematic, extracted ladder | met |
+| Idle current at the code of the largest reference current (5) | 500 uA | 488 uA (code 85) | 384 uA (code 171) (7) | 630 uA (code 85) (7) | schematic, extracted ladder | met at typ |
+| Model agreement, 32 codes | within 2 mV | 0.084 mV | 0.062 mV | 0.139 mV | model against schematic | met |
+| Logic bench, reset test (8) | 0, 0 | 0, 0 | | | logic in Icarus | met |
+| Logic setup slack at the flow's slow corner, 5 % derate (9) | 0 ns | 997.69 ns | | | routed logic | met |
+| Logic hold slack at the flow's fast corner, 5 % derate (9) | 0 ns | 0.093 ns | | | routed logic | met |
+| Logic routing violations (9) | 0 | 0 | | | routed logic | met |
+| Ladder alone, carry step 127 to 128 (`signoff/ladder.toml`) | 0.5 to 1.5 LSB | 0.908 LSB | 0.914 LSB | 0.898 LSB | extracted ladder | met |
+| Ladder alone, carry settling to 0.05 LSB | 500 ns | 94 ns | 101 ns | 86 ns | extracted ladder | met |
 
-(1) The bench delivered 8.05 to 8.10 pC. (2) No shunt; the loop and noise decks give
-the operating point guesses (`.nodeset`) from a ramped transient. (3) Both supply
-orders, 10 us and 1 ms ramps, and a start from the zero-current state, all at code 128.
-The 1 ms ramps take 2 us steps with first-order gear. (4) Sigma 0.33 mV. (5) The
-sign-off runs a row with mismatch samples at the typical corner only, unless the row
-names its corners. (6) The specification sets the shifter rows at slow and the idle
-current at typical. The idle bench sweeps the ladder alone over all 256 codes by
-operating point and runs the macro at the code of the largest current from both
-reference pads. At typ codes 85 and 171 differ by 0.4 nA a pad; the macro draws
-373.5 uA from VDDH and 57.3 uA from each pad there. (7) Nominal devices, `signoff sim
-... comparator --corner slow` and `--corner fast` on the tree of 12d1c88 (2026-12-23,
-15:30 to 15:40), outside CI. (8) `signoff sim signoff/venbia.toml idle --corner slow`
-and `--corner fast` on the working tree committed as f85ff08 (2026-12-23, 23:00 to
-23:35), outside CI; at fast the idle current is over the typical-corner limit.
-(9) Icarus, no analog corner. (10) The stock OpenROAD flow (`make flow`), timed by
-OpenSTA on the routed layout with its extracted parasitics, setup with the slow
-Liberty (1.08 V, 125 C) and hold with the fast one (1.32 V, -40 C). The 5 % derate is
-in `flow/constraint.sdc`, and recovery and removal are included.
+(1) No shunt; the loop and noise decks give the operating point guesses
+(`.nodeset`) from a ramped transient. (2) Both supply orders, 10 us and 1 ms ramps,
+and a start from the zero-current state, all at code 128. The 1 ms ramps take 2 us
+steps with first-order gear. (3) Sigma 0.33 mV. (4) The sign-off runs a row with
+mismatch samples at the typical corner only, unless the row names its corners.
+(5) The specification sets the shifter rows at slow and the idle current at typical.
+The idle bench sweeps the ladder alone over all 256 codes by operating point and runs
+the macro at the code of the largest current from both reference pads. At typ codes
+85 and 171 differ by 0.4 nA a pad; the macro draws 373.5 uA from VDDH and 57.3 uA from
+each pad there. (6) Nominal devices, `signoff sim ... comparator --corner slow` and
+`--corner fast` on the tree of 12d1c88 (2026-12-23, 15:30 to 15:40), outside CI.
+(7) `signoff sim signoff/venbia.toml idle --corner slow` and `--corner fast` on the
+working tree committed as f85ff08 (2026-12-23, 23:00 to 23:35), outside CI; at fast
+the idle current is over the typical-corner limit. (8) Icarus, no analog corner.
+(9) The stock OpenROAD flow (`make flow`), timed by OpenSTA on the routed layout with
+its extracted parasitics, setup with the slow Liberty (1.08 V, 125 C) and hold with
+the fast one (1.32 V, -40 C). The 5 % derate is in `flow/constraint.sdc`, and recovery
+and removal are included.
+
+The same table, with the plots, the power-up rules and the trim procedure, is in
+doc/datasheet.md.
 
 The comparator offset sigma of 0.33 mV, the ladder units of 891 um2 and the divider
 spread above put the 3-sigma trim budget at 0.5 LSB of rounding, 0.05 LSB of
@@ -102,28 +104,36 @@ Some printed figures are checks of a bench itself and no row holds them: the swi
 supply's VDD hold level (about 33 mV below its release) and rail ramp time, the model
 fit's residual at the ladder output (1.05 to 6.96 uV) and the drift of the macro's
 levels over the last quarter of each dwell (3.2 to 71.7 uV, where the bench fails a
-run above 200 uV), and the worst code of the model and idle benches.
+run above 200 uV), the worst code of the model and idle benches, and the trim
+agreement's fit of each sample (ladder residual, buffer offset and ratio, comparator
+offset) with the code and error of each search.
 
-The runs of that sign-off add up to 161 minutes, each on one thread on the loaded
-8-core machine (from the time stamps of each run's deck and log):
+The whole `.ci/run` of that clone took 184.2 CPU-minutes (10944.6 s user and 106.5 s
+system, from `/usr/bin/time`) and 26.6 minutes on 8 cores. Its sign-off runs add up to
+182.5 minutes, each on one thread on the loaded 8-core machine (from the time stamps
+of each run's deck and log):
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| shifters | 400 | 68.1 | 0.3 |
-| channel | 3 | 15.4 | 5.4 |
-| linearity | 20 | 13.3 | 0.8 |
-| trim_mid | 5 | 12.3 | 2.6 |
-| startup | 3 | 9.0 | 3.5 |
-| settling | 3 | 8.2 | 2.9 |
-| trim_high | 5 | 6.9 | 1.5 |
-| ladder_dnl | 60 | 6.8 | 0.1 |
-| switch_supply | 23 | 6.1 | 0.3 |
-| model | 3 | 5.4 | 1.8 |
-| comparator | 20 | 3.9 | 0.2 |
-| endpoints | 3 | 1.8 | 0.7 |
-| flow | 1 | 1.6 | 1.6 |
-| others (noise, loop, model_transfer, idle, logic) | 11 | 2.3 | 0.4 |
+| shifters | 400 | 72.7 | 0.3 |
+| channel | 3 | 16.5 | 5.6 |
+| linearity | 20 | 15.8 | 0.9 |
+| trim_mid | 5 | 13.7 | 2.8 |
+| startup | 3 | 9.6 | 3.8 |
+| settling | 3 | 9.2 | 3.5 |
+| trim_agreement | 2 | 8.2 | 4.2 |
+| trim_high | 5 | 7.5 | 1.6 |
+| ladder_dnl | 60 | 7.3 | 0.2 |
+| switch_supply | 23 | 6.4 | 0.3 |
+| model | 3 | 5.5 | 1.9 |
+| comparator | 20 | 4.1 | 0.2 |
+| endpoints | 3 | 2.1 | 0.8 |
+| flow | 1 | 1.7 | 1.7 |
+| others (noise, model_transfer, loop, idle, logic) | 11 | 2.3 | 0.4 |
 
+The whole `.ci/run` of 4d24070, without `trim_agreement`, took 163.2 CPU-minutes
+(2026-12-24, 00:16 to 00:38). Every bench that both runs hold took 2 to 19 % longer
+here on the same decks, of which settling and loop now also write their records.
 The planted faults rerun their rows in 30 s. Before the shifter, channel and trim
 benches were made cheaper, the same `.ci/run` took 199.9 CPU-minutes (commit b0f39f2,
 2026-12-23, 23:19 to 23:45; doc/failures.md, Run time of the trim searches).
@@ -138,6 +148,9 @@ outside CI, on the tree of 12d1c88: 1.08 V 2026-12-23 15:02 to 15:32, 0.95 V 15:
 | 1.08 V | 0 | 1.92 to 2.00 ns | 1.83 to 1.90 ns |
 | 0.95 V | 0 | 3.19 to 4.54 ns | 3.18 to 4.21 ns |
 | 0.925 V, nominal devices only | 0 | 5.55 ns | 4.97 ns |
+
+The 1.08 V row was repeated as `make mc-shifter SEEDS=200 VDD=1.08 JOBS=4` on a clean
+clone of 15d4a4e (2026-12-24, 03:08 to 03:26, 72 CPU-minutes) with the same figures.
 
 The lowest core supply at which all 200 samples toggle within 5 ns is 0.95 V on a
 25 mV grid; at 0.925 V even the nominal shifter takes 5.55 ns at VDDH = 3.0 V. The
@@ -168,6 +181,92 @@ a DNL of 0.086 LSB and a smallest step of 0.914 LSB in the sign-off run above. A
 transistor count of the whole macro over all 256 codes at slow is not obtained
 (doc/failures.md, Linearity by operating point).
 
+## Corner crossings
+
+The crossings run each block's shortest bench once, outside CI, at four corners that
+the specification's ranges allow beyond the three of the sign-off. They come from one
+run of `tools/crossings.sh` on the tree of a1900a9 with the record lines that the plots
+later added to three benches, which change no figure (2026-12-24, 02:23 to 02:59).
+The circuits and limits are the same in every later commit. Benches with mismatch rows
+ran two samples, and the others nominal devices. The switch supply and the comparator
+are schematics; every other bench simulates the schematic with the extracted ladder.
+
+| Crossing | Process, temperature | VDD, VDDH | Resistors and capacitors |
+|---|---|---|---|
+| slow_high | ss, -40 C | 1.32 V, 3.6 V | wcs |
+| fast_low | ff, 85 C | 1.08 V, 3.0 V | bcs |
+| slow_fast_passives | ss, -40 C | 1.08 V, 3.0 V | bcs |
+| fast_slow_passives | ff, 85 C | 1.32 V, 3.6 V | wcs |
+
+| Bench, figure | Limit | slow_high | fast_low | slow_fast_passives | fast_slow_passives |
+|---|---|---|---|---|---|
+| switch_supply, VDD release | 1.0 V | 0.882 V | 0.744 V | 0.894 V | 0.722 V |
+| switch_supply, VDDH release | 2.8 V | 2.564 V | 1.759 V | 2.573 V | 1.748 V |
+| shifters, failures (2 samples) | 0 | 0 | 0 | 0 | 0 |
+| shifters, delay (2 samples) | 5 ns | 1.47 ns | 1.72 ns | 2.01 ns | 1.40 ns |
+| endpoints, code 0 and code 255 | within 20 mV | 0.07, 0.47 mV | 0.16, 0.36 mV | 0.07, 0.35 mV | 0.16, 0.49 mV |
+| loop, phase margin | 55 deg | 81.3 deg | 74.7 deg | 72.9 deg | 82.6 deg |
+| settling | 2 us | 0.67 us | 0.54 us | 0.51 us | 0.70 us |
+| settling, pulse charge | 7.6 to 8.4 pC | 8.06 to 8.10 pC | 8.05 to 8.10 pC | 8.05 to 8.10 pC | 8.05 to 8.10 pC |
+| startup, bias start-up | 10 us | 0.21 us | 0.11 us | 0.01 us | 0.16 us |
+| startup, peak reference-pad current | 100 uA | 30 uA | 22 uA | 28 uA | 22 uA |
+| startup, OUT error | 1 LSB | 0.027 LSB | 0.050 LSB | 0.064 LSB | 0.023 LSB |
+| comparator, offset (2 samples) | within 2 mV | 0.38, 0.22 mV | 0.31, 0.15 mV | 0.16, 0.09 mV | 0.79, 0.21 mV |
+| noise, codes 0, 128, 255 | 250 uV | 75, 79, 81 uV | 198, 107, 107 uV | 81 uV, not obtained, 88 uV | 92, 97, 99 uV |
+| trim_mid, error (2 samples) | within 1 LSB | +0.52, -0.49 LSB | +0.46, -0.49 LSB | +0.48, +0.45 LSB | +0.50, -0.49 LSB |
+
+Every figure meets its row. At slow_fast_passives the noise deck finds no operating
+point at code 128: its operating-point guesses come from a slow-corner ramp with wcs
+resistors, and with bcs rppd the bias current is about 1.5 times higher. The circuit
+settles at code 128 there (settling, start-up and trim_mid all end on that code), so
+the estimate is missing, not failed. It stays on `signoff/pending` as
+`crossing_noise_slow_fast_passives`. The VDDH release at slow transistors (2.56 and
+2.57 V) has the least margin, 8 % under its 2.8 V row. At fast_low the noise at code
+0 rises to 198 uV against 135 uV at the fast corner, and the beta multiplier's devices
+contribute twice as much as there. It is the largest shift of the set and still under
+250 uV.
+
+## Production trim
+
+`make trim CHANNELS=16` trims the 16 channels of `tests/cases/trim_channels.toml` on
+the model. Each channel's anode must sit at V_A = V_BIAS - V_BR - V_OV (the common
+cathode bias, the channel's breakdown voltage and the wanted overvoltage), and the
+search drives TAP to TARGET = V_A / 2. The file is checked first: a missing or
+non-numeric value, a channel count that differs from CHANNELS, or a TARGET outside
+0.20 to 1.3455 V stops the procedure with a clear error, exit code 2 and nothing
+written. The model of channel N is then fitted to mismatch sample N of the transistor
+macro at typ (`trim_fit` bench), and the search of `rtl/venbia_trim.sv` runs in Icarus
+against it. A channel passes when OUT ends within 1 LSB of V_A. A code saturated at 0
+or 255 passes only when V_A lies within half an LSB of 0.40 or 2.69 V. The datasheet
+describes the fit and the file format.
+
+On a clean clone of 15d4a4e (2026-12-24, 03:26 to 03:39, 49 CPU-minutes at JOBS=4)
+every channel passed:
+
+| channel | V_BR (V) | anode (V) | TARGET (V) | code | OUT (V) | error (LSB) | V_OV (V) | result |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 24.620 | 1.3800 | 0.69000 | 109 | 1.3763 | -0.41 | 2.0037 | pass |
+| 2 | 23.870 | 2.1300 | 1.06500 | 192 | 2.1268 | -0.36 | 2.0032 | pass |
+| 3 | 25.140 | 0.8600 | 0.43000 | 51 | 0.8600 | -0.00 | 2.0000 | pass |
+| 4 | 24.305 | 1.6950 | 0.84750 | 144 | 1.6914 | -0.40 | 2.0036 | pass |
+| 5 | 23.655 | 2.3450 | 1.17250 | 217 | 2.3455 | +0.05 | 1.9995 | pass |
+| 6 | 24.960 | 1.0400 | 0.52000 | 71 | 1.0351 | -0.54 | 2.0049 | pass |
+| 7 | 25.597 | 0.4030 | 0.20150 | 0 | 0.4002 | -0.31 | 2.0028 | pass |
+| 8 | 24.450 | 1.5500 | 0.77500 | 128 | 1.5500 | -0.00 | 2.0000 | pass |
+| 9 | 23.990 | 2.0100 | 1.00500 | 179 | 2.0069 | -0.35 | 2.0031 | pass |
+| 10 | 25.320 | 0.6800 | 0.34000 | 31 | 0.6797 | -0.03 | 2.0003 | pass |
+| 11 | 24.775 | 1.2250 | 0.61250 | 92 | 1.2227 | -0.25 | 2.0023 | pass |
+| 12 | 23.313 | 2.6870 | 1.34350 | 255 | 2.6864 | -0.07 | 2.0006 | pass |
+| 13 | 24.135 | 1.8650 | 0.93250 | 163 | 1.8637 | -0.14 | 2.0013 | pass |
+| 14 | 25.455 | 0.5450 | 0.27250 | 16 | 0.5459 | +0.10 | 1.9991 | pass |
+| 15 | 23.760 | 2.2400 | 1.12000 | 205 | 2.2433 | +0.36 | 1.9967 | pass |
+| 16 | 24.540 | 1.4600 | 0.73000 | 117 | 1.4555 | -0.50 | 2.0045 | pass |
+
+The `trim_agreement` bench of the sign-off trims channels 1 and 2 on the transistor
+macro too, with the same mismatch sample and target, and finds the same codes (109 and
+192, row `trim_model_code`). On the macro OUT ends -0.41 and -0.36 LSB from V_A, on
+the model -0.41 and -0.36 LSB.
+
 ## Model
 
 `model/venbia.va` is the channel in Verilog-A (OpenVAF), continuous in time. The ladder
@@ -186,39 +285,52 @@ limits from forced outputs and its slew rate from a full-scale step. The model i
 compared with the transistor macro at 32 codes, both ends and both sides of the carries
 at 64, 128 and 192 among them, and `error_mv` is the largest difference at OUT. The
 comparator offset is left at zero in the nominal fits, because the comparator bench
-reads 0.002 mV at slow and fast on nominal devices.
+reads 0.002 mV at slow and fast on nominal devices. The production trim fits the
+ladder, the buffer's offset and ratio and the comparator's offset to each mismatch
+sample of the whole macro (`tools/channel_fit.py`).
 
 ## Use
 
 Everything runs on a machine with the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45,
 Icarus Verilog, OpenVAF, OpenROAD-flow-scripts under `FLOW_HOME`, KLayout's Python
-module (`$PYTHON_EXE`) and `signoff` on the path. `.ci/run` installs pytest, gdstk and
-numpy into `build/venv`, and numpy into the `python3` that the command benches run.
+module (`$PYTHON_EXE`) and `signoff` on the path. The first target that needs Python
+makes `build/venv` and installs pytest, gdstk, numpy and matplotlib into it. The
+command benches of the sign-off run the `python3` on the path, which needs numpy.
 
-```
-make sim                          # the whole channel at typical in ngspice
-make sim CORNER=slow TEMP=-40     # another corner
-make test                         # what CI runs
-```
+`make test` is what CI runs. It draws the ladder, runs the Python tests, prints
+`signoff/pending` and runs `signoff run signoff/ladder.toml` and `signoff run
+signoff/venbia.toml` whole. `signoff` is the sign-off tool this project needs. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is on the pending list.
 
-`make test` draws the ladder, runs the Python tests, prints `signoff/pending` and runs
-`signoff run signoff/ladder.toml` and `signoff run signoff/venbia.toml` whole. `signoff` is the sign-off tool this project
-needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failing item is on the pending list.
+The five commands below were run in this order on a clean clone of 15d4a4e (and of
+5baa0ab for `make sim`, after the fault in doc/failures.md, make sim with a
+temperature on a clean clone), with an empty HOME, on 2026-12-24:
+
+| Command | Time | What it prints |
+|---|---|---|
+| `make size` | 25 s (with the venv) | `bias RS 13.71 kOhm, ladder Ru 20.0 kOhm, switch Ron at 10 um 130 and 310 Ohm at slow, limiter 83 uA at slow`, and `spice/sizes.spice` comes out unchanged |
+| `make sim CORNER=slow TEMP=-40` | 6 min, one run | the four searches' targets and outputs, `done1=1.08, done4=1.08, error_lsb=-0.26132`, and both trim rows met at slow, -40 C |
+| `make mc-shifter SEEDS=200 VDD=1.08` | 18 min at JOBS=4, 72 CPU-minutes | `failures=0, delay_ns=1.9219..1.9952` at VDDH 3.0 V and `delay_ns=1.8298..1.9008` at 3.6 V, and both rows met over 400 values |
+| `make layout` | 3 s | `build/layout/ladder.gds: 169.2 x 321.2 um` and `wrote build/extracted/ladder.spice` |
+| `make trim CHANNELS=16` | 13 min at JOBS=4, 49 CPU-minutes | the fit summary of the 16 samples and the table above, then `channels = 16` and `failed_channels = 0` |
+| `make trim CHANNELS=17` | under 1 s | `trim: tests/cases/trim_channels.toml holds 16 channels, and 17 were asked for`, and make stops with error 2 |
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| `make size` | Sweeps the kit's rppd, hv NMOS and switch devices into tables under `build/size` and writes `spice/sizes.spice` |
 | `make rtl` | Compiles `rtl/venbia_trim.sv` for the d_cosim runs |
 | `make logic` | Runs the search bench (`failures`) and the reset test (`unknown_outputs`) in Icarus |
-| `make mc-shifter SEEDS=200 VDD=1.08` | Level-shifter Monte Carlo at the slow corner (-40 C), both ends of VDDH; `JOBS=N` sets the parallel runs |
-| `make layout` | Draws the ladder and its switches (`tools/ladder_layout.py`, kit PCells) into `build/layout/ladder.gds` and extracts it; `make picture` redraws `doc/ladder_layout.png` |
+| `make picture` | Redraws `doc/ladder_layout.png` |
 | `make linearity-full CORNER=typ` | All 256 codes, each from its own operating point, and the carry bench, on the same two mismatch samples, outside CI |
 | `make model CORNER=typ` | Fits the Verilog-A model at one corner from the ladder sweep and the buffer runs, compares it with the macro at 32 codes, and prints the 256-code transfer through the fitted buffer |
 | `make flow` | Places and routes `venbia_trim` with the stock OpenROAD flow in `build/flow` and prints its slack and routing figures |
-| `make trim` | Not built yet (see `signoff/pending`) |
+| `make plots` | Runs its own simulations under `build/plots` and draws `doc/plots/*.png` (about 85 CPU-minutes, most of it the 400 shifter runs) |
+| `tools/crossings.sh [FOLDER]` | Runs the shortest bench of each block at the four corner crossings and lists every figure; it exits 1 when a run stops or prints no figure |
+
+`JOBS=N` sets the parallel runs of `mc-shifter` and `trim`, and `TRIM_CASES=FILE`
+names another trim file.
 
 ## Ports
 
@@ -250,7 +362,7 @@ raised with done when CMP was high at K = 0 or K ended at 511.
 | `rtl/` | Trim search and its Icarus benches |
 | `flow/` | Configuration, constraints and run script of the stock OpenROAD flow for the trim logic |
 | `benches/` | ngspice decks, one a row of the specification, and the SiPM load |
-| `tools/` | Sizing, layout, ladder sweep, model fit, idle current and the linearity and flow-report measurements |
+| `tools/` | Sizing, layout, ladder sweep, model fit, channel fit and production trim, idle current, the linearity and flow-report measurements, the datasheet plots and the crossing runs |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design failures |
-| `tests/` | Python tests, planted faults |
+| `doc/` | Datasheet and its plots, design review table and design failures |
+| `tests/` | Python tests, their inputs (`cases/`) and the planted faults |
