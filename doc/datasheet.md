@@ -207,11 +207,11 @@ are schematics; every other bench simulates the schematic with the extracted lad
 | noise, codes 0, 128, 255 | 250 uV | 75, 79, 81 uV | 198, 107, 107 uV | 81 uV, not obtained, 88 uV | 92, 97, 99 uV |
 | trim_mid, error (2 samples) | within 1 LSB | +0.52, -0.49 LSB | +0.46, -0.49 LSB | +0.48, +0.45 LSB | +0.50, -0.49 LSB |
 
-Every figure meets its row. At slow_fast_passives the noise deck finds no operating
+Every figure that was obtained meets its row. At slow_fast_passives the noise deck finds no operating
 point at code 128: its operating-point guesses come from a slow-corner ramp with wcs
 resistors, and with bcs rppd the bias current is about 1.5 times higher. The circuit
 settles at code 128 there (settling, start-up and trim_mid all end on that code), so
-the estimate is missing, not failed. It stays on `signoff/pending` as
+the estimate is missing rather than over its limit. It stays on `signoff/pending` as
 `crossing_noise_slow_fast_passives`. The VDDH release at slow transistors (2.56 and
 2.57 V) has the least margin, 8 % under its 2.8 V row. At fast_low the noise at code
 0 rises to 198 uV against 135 uV at the fast corner, and the beta multiplier's devices
