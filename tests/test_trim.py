@@ -126,3 +126,26 @@ def test_a_pin_between_levels_or_a_missing_figure_fails():
         trim.read_outcome((CASES / "trim_outcome_midlevel.log").read_text(), 1.2, "case")
     with pytest.raises(RuntimeError, match="out_v printed 0 times"):
         trim.read_outcome((CASES / "trim_outcome_short.log").read_text(), 1.2, "case")
+
+
+# AGREEMENT
+def test_an_unfinished_macro_search_gives_no_code_difference(tmp_path, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_VDDH", "3.3"),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_SEED", "1")):
+        monkeypatch.setenv(name, value)
+
+    def fit(out_dir, *args):
+        (out_dir / "channel.model").write_text(".model channel venbia\n")
+        return {}
+
+    log = (CASES / "trim_outcome.log").read_text().replace("done_v = 1.2", "done_v = 0")
+    monkeypatch.setattr(trim, "check_rtl", lambda: None)
+    monkeypatch.setattr(trim.channel_fit, "fit_channel", fit)
+    monkeypatch.setattr(trim, "compile_model", lambda folder: tmp_path / "venbia.osdi")
+    monkeypatch.setattr(trim, "search_model", lambda *args: trim.Outcome(code=101, out=1.3, done=True, out_of_range=False))
+    monkeypatch.setattr(trim.model_fit, "run_ngspice", lambda *args: log)
+    code = trim.main(["--cases", str(CASES / "trim_channels.toml"), "--channels", "16", "agreement", "--out", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert "the macro search did not finish" in captured.err
+    assert "code_difference" not in captured.out

@@ -30,6 +30,8 @@ MACRO = ("Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp t
 # Both ends, every bit alone and every bit cleared: every branch of the
 # network in both switch states, and the carry into the top bit.
 FIT_WORDS = sorted({0, 511} | {1 << k for k in range(SECTIONS)} | {511 ^ (1 << k) for k in range(SECTIONS)})
+# The comparator bench reads the same offset within 20 uV at TAP 0.20 and 1.35 V in
+# every sample, so one level stands for the range.
 OFFSET_WORD = 256                      # code 128, TAP near 0.775 V
 COUNT = [word for word in FIT_WORDS if word != OFFSET_WORD] + [OFFSET_WORD]
 
@@ -43,6 +45,9 @@ STEP = 0.1e-3                          # V
 WINDOW = 2.0e-3                        # V each side
 TRIAL = 1e-6                           # s a step, strobed from 0.25 to 0.75 us and read at 0.9 us
 PROBES = ("out", "tap", "vlad", "refh", "refl") + ladder_sweep.NODES
+SIPM_LOAD = ["Vbias vbias 0 28",
+             "Vfire fire 0 0",
+             "Xsipm out vbias fire sipm"]
 
 
 def pin_level(word, bit, vdd):
@@ -78,9 +83,7 @@ def supply_lines(vddh, vdd):
             f"Rrefl refl_src vrefl {model_fit.PAD_RESISTANCE:g}",
             "",
             "* LOAD",
-            "Vbias vbias 0 28",
-            "Vfire fire 0 0",
-            "Xsipm out vbias fire sipm",
+            *SIPM_LOAD,
             "",
             "* The run starts from the true state, every macro node at zero and the SiPM",
             "* cathode at its bias.",

@@ -160,12 +160,16 @@ def read_outcome(log, vdd, label):
 
 
 # DECKS
-def measurements(record):
+def control(record):
+    """The search's transient, its record and the measures read at READ_AT."""
     # The record goes first, because a measure named like a node would replace its vector.
-    lines = [f"wrdata {record} v(out) v(target) v(done)"]
+    lines = [".control",
+             "set num_threads=1",
+             f"tran 20n {STOP:g} 0 500n",
+             f"wrdata {record} v(out) v(target) v(done)"]
     lines += [f"meas tran code{bit}_v find v(c{bit}) at={READ_AT:g}" for bit in range(8)]
     lines += [f"meas tran {name}_v find v({name}) at={READ_AT:g}" for name in ("done", "out_of_range", "out")]
-    return lines
+    return lines + [".endc", ".end", ""]
 
 
 def tester_lines(vdd, target):
@@ -216,17 +220,9 @@ def model_deck(osdi, card, vddh, vdd, target, record):
              "",
              "* MODEL AND LOAD",
              "Ndut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out channel",
-             "Vbias vbias 0 28",
-             "Vfire fire 0 0",
-             "Xsipm out vbias fire sipm",
+             *channel_fit.SIPM_LOAD,
              "",
-             ".control",
-             "set num_threads=1",
-             f"tran 20n {STOP:g} 0 500n",
-             *measurements(record),
-             ".endc",
-             ".end",
-             ""]
+             *control(record)]
     return "\n".join(lines)
 
 
@@ -250,20 +246,12 @@ def macro_deck(header, netlist, logic, vdd, target, record):
              "Xtrim vdd 0 clk rst_n start cmp c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk busy done out_of_range trim_logic",
              "",
              "* LOAD",
-             "Vbias vbias 0 28",
-             "Vfire fire 0 0",
-             "Xsipm out vbias fire sipm",
+             *channel_fit.SIPM_LOAD,
              "",
              "* Trapezoidal integration with a 500 ns step ceiling, as in the channel bench.",
              ".option method=trap",
              "",
-             ".control",
-             "set num_threads=1",
-             f"tran 20n {STOP:g} 0 500n",
-             *measurements(record),
-             ".endc",
-             ".end",
-             ""]
+             *control(record)]
     return "\n".join(lines)
 
 
@@ -375,6 +363,11 @@ def agreement(args):
     deck_path.write_text(macro_deck(header, netlist, logic_netlist(macro_dir), vdd, channel.target,
                                     macro_dir / "search.txt"))
     macro = read_outcome(model_fit.run_ngspice(deck_path, "macro search"), vdd, "macro search")
+
+    # A search that did not finish holds no code to compare.
+    unfinished = [name for name, outcome in (("model", model), ("macro", macro)) if not outcome.done]
+    if unfinished:
+        raise RuntimeError(f"the {' and the '.join(unfinished)} search did not finish")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

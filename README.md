@@ -106,7 +106,9 @@ fit's residual at the ladder output (1.05 to 6.96 uV) and the drift of the macro
 levels over the last quarter of each dwell (3.2 to 71.7 uV, where the bench fails a
 run above 200 uV), the worst code of the model and idle benches, and the trim
 agreement's fit of each sample (ladder residual, buffer offset and ratio, comparator
-offset) with the code and error of each search.
+offset) with the code and error of each search. The `trim_fit` bench prints the same
+fit figures for `make trim`, and no row reads it, because its only use is the model of
+each channel, which the trim table then judges.
 
 The whole `.ci/run` of that clone took 184.2 CPU-minutes (10944.6 s user and 106.5 s
 system, from `/usr/bin/time`) and 26.6 minutes on 8 cores. Its sign-off runs add up to

@@ -501,3 +501,23 @@ tries all failed in the same way, each on a copy of the crossing's code-128 deck
 | 6 | no guesses for the bias |
 
 The estimate stays on `signoff/pending` as `crossing_noise_slow_fast_passives`.
+
+## First runs of the trim and plot scripts
+
+Four faults of the new scripts stopped their first runs, each with an error and never
+with a figure:
+
+- The model search echoed each measure under its own name after ngspice had already
+  printed it, so every figure stood twice in the log and the reader refused it. The
+  echo lines were removed.
+- The first fit's reader expected one column fewer than its record held, because the
+  word column was left out of the column names. The transient fit that replaced it
+  reads each record with its whole column count.
+- The search records were written with one scale column, and the plot reader expects
+  a scale beside every vector as the other benches write them. The trim decks now
+  write that layout.
+- `wrdata loop_$value.txt` in the loop bench wrote a file named `loop_`. With the
+  variable in braces, `loop_{$value}.txt`, it writes `loop_0.txt` and `loop_255.txt`.
+
+The agreement bench also printed a code difference when a search had not finished,
+which could have met the row with no code held. It now fails the run instead.
