@@ -5,13 +5,16 @@ module venbia_trim (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
-    input  logic       cmp,           // high when TAP is above TARGET
+    input  logic       cmp,           // high when the fed-back node is above TARGET
+    input  logic       range,         // wanted range, high for the fine range
     output logic [7:0] code,
     output logic       half,
     output logic       cmp_clk,
     output logic       busy,
     output logic       done,
-    output logic       out_of_range
+    output logic       out_of_range,
+    output logic       range_out,     // RANGE pin, the range of the search and of the held code
+    output logic       cmp_en         // CMP_EN pin
 );
 
     // START SYNCHRONISER
@@ -23,6 +26,15 @@ module venbia_trim (
         else        start_sync <= {start_sync[1:0], start};
 
     assign start_edge = start_sync[1] & ~start_sync[2];
+
+    // RANGE
+    // range comes from a core register in the same clock domain. A change
+    // during a search restarts it in the new range, and a change after it
+    // clears done, because the held code belongs to the other range.
+    logic range_change, restart;
+
+    assign range_change = range != range_out;
+    assign restart = start_edge | (busy & range_change);
 
     // SEARCH
     // Periods 0 and 1 compare the empty word K = 0, so a target below the
@@ -55,7 +67,8 @@ module venbia_trim (
             out_of_range <= 1'b0;
             code         <= '0;
             half         <= 1'b0;
-        end else if (start_edge) begin
+            range_out    <= 1'b0;
+        end else if (restart) begin
             word         <= '0;
             period       <= '0;
             below_range  <= 1'b0;
@@ -64,6 +77,9 @@ module venbia_trim (
             out_of_range <= 1'b0;
             code         <= '0;
             half         <= 1'b0;
+            range_out    <= range;
+        end else if (done && range_change) begin
+            done <= 1'b0;
         end else if (busy) begin
             period <= period + 5'd1;
             if (period == 5'd1) begin
@@ -99,5 +115,10 @@ module venbia_trim (
         else        strobe_close <= strobe_open;
 
     assign cmp_clk = strobe_open & ~strobe_close;
+
+    // COMPARATOR ENABLE
+    // busy rises 1.5 periods before the first strobe, which leaves the
+    // preamplifier its wake-up time.
+    assign cmp_en = busy;
 
 endmodule

@@ -13,8 +13,9 @@ module venbia_trim_tb;
     logic       rst_n = 1'b1;
     logic       start = 1'b0;
     logic       cmp = 1'b0;
+    logic       range = 1'b0;
     logic [7:0] code;
-    logic       half, cmp_clk, busy, done, out_of_range;
+    logic       half, cmp_clk, busy, done, out_of_range, range_out, cmp_en;
 
     real target = 0.7;
     integer failures = 0;
@@ -26,6 +27,8 @@ module venbia_trim_tb;
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
     // IDEAL LADDER AND COMPARATOR
+    // The comparator reads TAP in the standard range and OUT in the fine
+    // range, and both sit at the ladder level, so one transfer serves both.
     function automatic real tap(input logic [7:0] c, input logic h);
         return VREFL + STEP * (2.0 * c + h);
     endfunction
@@ -34,6 +37,22 @@ module venbia_trim_tb;
         strobes = strobes + 1;
         #5 cmp = tap(code, half) > target;
     end
+
+    // COMPARATOR ENABLE
+    // cmp_en follows busy, and every strobe finds the preamplifier awake for
+    // at least 6 us.
+    realtime enable_rise = 0.0;
+    always @(posedge cmp_en) enable_rise = $realtime;
+    always @(posedge cmp_clk)
+        if (!cmp_en || $realtime - enable_rise < 1.5 * PERIOD_NS - 1.0) begin
+            failures = failures + 1;
+            $display("strobe %0.1f ns after cmp_en rose at %0t", $realtime - enable_rise, $realtime);
+        end
+    always @(busy or cmp_en)
+        #1 if (cmp_en !== busy) begin
+            failures = failures + 1;
+            $display("cmp_en %b with busy %b at %0t", cmp_en, busy, $realtime);
+        end
 
     // STROBE WIDTH
     realtime strobe_rise;
@@ -83,6 +102,8 @@ module venbia_trim_tb;
         if (!done) fail("no done");
         if (busy) fail("busy after done");
         if (half) fail("half held high");
+        if (cmp_en) fail("cmp_en high after done");
+        if (range_out !== range) fail("held range differs from the wanted range");
         if (periods != 20) fail($sformatf("done after %0d periods", periods));
         if (strobes - strobes_before != 10) fail($sformatf("%0d strobes", strobes - strobes_before));
         low = value < tap(8'd0, 1'b0);
@@ -97,6 +118,27 @@ module venbia_trim_tb;
             if (error > 0.5 * LSB + 1e-9 || error < -0.5 * LSB - 1e-9) fail("error over half an LSB");
         end
     endtask
+
+    // A search restarted by a range change, from its period 0.
+    task automatic changed_search(input real value);
+        integer periods;
+        real error;
+        target = value;
+        periods = 0;
+        while (!done && periods < 40) begin
+            @(posedge clk);
+            #1 periods = periods + 1;
+        end
+        #1;
+        searches = searches + 1;
+        if (!done) fail("no done after a range change");
+        if (periods != 20) fail($sformatf("done %0d periods after a range change", periods));
+        if (range_out !== range) fail("held range after a range change");
+        error = tap(code, 1'b0) - value;
+        if (error > 0.5 * LSB + 1e-9 || error < -0.5 * LSB - 1e-9) fail("error over half an LSB after a range change");
+    endtask
+
+    logic [7:0] held_code;
 
     initial begin
         real value;
@@ -131,6 +173,50 @@ module venbia_trim_tb;
         if (busy || done || code != 0 || half || cmp_clk || out_of_range) fail("reset mid-search");
         #(2.0 * PERIOD_NS) rst_n = 1'b1;
         search(0.6123);
+
+        // FINE RANGE
+        // The logic only latches the range, so a coarser grid suffices.
+        range = 1'b1;
+        value = VREFL - 4.0 * STEP;
+        while (value < VREFH + 4.0 * STEP) begin
+            search(value);
+            value = value + 1.37 * STEP;
+        end
+
+        // RANGE CHANGE DURING A SEARCH
+        // The search restarts in the new range on the next edge and takes its
+        // full twenty periods from there.
+        target = 0.8123;
+        range = 1'b0;
+        begin_search();
+        repeat (12) @(posedge clk);
+        #1 if (!busy || range_out !== 1'b0) fail("standard search not running");
+        @(negedge clk) range = 1'b1;
+        @(posedge clk) #1;
+        if (!busy || done || range_out !== 1'b1 || code != 0) fail("no restart in the fine range");
+        changed_search(0.8123);
+        range = 1'b1;
+        begin_search();
+        repeat (5) @(posedge clk);
+        @(negedge clk) range = 1'b0;
+        @(posedge clk) #1;
+        if (!busy || range_out !== 1'b0) fail("no restart in the standard range");
+        changed_search(0.3456);
+
+        // RANGE CHANGE AFTER A SEARCH
+        // done falls, and the code and its range stay as found.
+        range = 1'b0;
+        search(1.1111);
+        held_code = code;
+        @(negedge clk) range = 1'b1;
+        repeat (2) @(posedge clk);
+        #1 if (done || busy || cmp_en || range_out !== 1'b0 || code != held_code) fail("range change after the search");
+        @(negedge clk) range = 1'b0;
+        repeat (2) @(posedge clk);
+        #1 if (done || busy) fail("done back after the range returned");
+        range = 1'b1;
+        search(0.5555);
+        if (range_out !== 1'b1) fail("fine search after a change");
 
         $display("searches = %0d", searches);
         $display("failures = %0d", failures);
