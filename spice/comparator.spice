@@ -1,11 +1,26 @@
-.subckt comparator VDDH VDD VSS INP INN CLK OUT ICMP
+.subckt comparator VDDH VDD VSS INP INN CLK OUT ICMP EN ENB
 
 * BIAS MIRROR
-XMdiode ICMP ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u          ; 10 uA from the bias sink
-XMtail1 TAIL ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u
-XMtail2 TAIL ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u
-XMtail3 TAIL ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u
-XMtail4 TAIL ICMP VDDH VDDH sg13_hv_pmos w=8u l=2u          ; four units, 40 uA tail
+XMdiode diode diode VDDH VDDH sg13_hv_pmos w=8u l=2u        ; 10 uA from the bias sink
+XMtail1 TAIL gate VDDH VDDH sg13_hv_pmos w=8u l=2u
+XMtail2 TAIL gate VDDH VDDH sg13_hv_pmos w=8u l=2u
+XMtail3 TAIL gate VDDH VDDH sg13_hv_pmos w=8u l=2u
+XMtail4 TAIL gate VDDH VDDH sg13_hv_pmos w=8u l=2u          ; four units, 40 uA tail
+
+* ENABLE
+* Turning the tail off pulls charge out of INP through the pair's gates, and
+* in the standard range that charge comes from OUT. The mirror gate
+* therefore rises on the small current of XMpull into XCramp, and the tail
+* fades over 10 to 20 us. On turn-on the gate falls through the link in
+* about 0.4 us. XMpull is never switched. Switched at its VDDH end, it
+* moved the gate by 55 mV within 20 ns, because the model hands part of a
+* channel's charge change to the far terminal at once. It is one device,
+* because the inner nodes of a chain of shorter ones swing to -6 V in the
+* simulator while VDDH ramps up.
+XMsink diode ENB ICMP VDDH sg13_hv_pmos w=2u l=0.45u        ; cuts the bias sink while off
+XMlink gate ENB diode VDDH sg13_hv_pmos w=0.3u l=2u         ; about 150 kOhm
+XMpull gate VSS VDDH VDDH sg13_hv_pmos w=0.3u l=300u        ; about 80 nA, lowers the tail by 6 % while on
+XCramp gate VDDH cap_cmim w=36u l=36u                       ; 2 pF, sets both ramps
 
 * PREAMPLIFIER
 * The pair's well is tied to VDDH, not to TAIL. The body effect raises VSG,

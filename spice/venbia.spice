@@ -1,13 +1,13 @@
-.subckt venbia_open VDDH VDD VSS VREFH VREFL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 HALF CMP_CLK CMP TARGET OUT FB TAP
+.subckt venbia_open VDDH VDD VSS VREFH VREFL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 HALF CMP_CLK CMP TARGET OUT RANGE CMP_EN FB SEL
 
 * BIAS
 XBIAS VDDH VSS vlim ibuf icmp bias
-XWLIM vlim VSS cparasitic c=150f                ; limiter line along the nine shifters
+XWLIM vlim VSS cparasitic c=180f                ; limiter line along the eleven shifters
 
 * LEVEL SHIFTERS
 XSUP VDDH VDD VSS vlim vsw vswb switch_supply
-XWSW vsw VSS cparasitic c=150f                  ; switch driver rails along the nine shifters
-XWSWB vswb VSS cparasitic c=150f
+XWSW vsw VSS cparasitic c=180f                  ; switch driver rails along the eleven shifters
+XWSWB vswb VSS cparasitic c=180f
 XLS0 VDDH VDD VSS HALF vlim vsw vswb h0 hb0 l0 level_shifter
 XLS1 VDDH VDD VSS CODE0 vlim vsw vswb h1 hb1 l1 level_shifter
 XLS2 VDDH VDD VSS CODE1 vlim vsw vswb h2 hb2 l2 level_shifter
@@ -17,6 +17,8 @@ XLS5 VDDH VDD VSS CODE4 vlim vsw vswb h5 hb5 l5 level_shifter
 XLS6 VDDH VDD VSS CODE5 vlim vsw vswb h6 hb6 l6 level_shifter
 XLS7 VDDH VDD VSS CODE6 vlim vsw vswb h7 hb7 l7 level_shifter
 XLS8 VDDH VDD VSS CODE7 vlim vsw vswb h8 hb8 l8 level_shifter
+XLSR VDDH VDD VSS RANGE vlim vsw vswb fine fineb lr level_shifter
+XLSE VDDH VDD VSS CMP_EN vlim vsw vswb en enb le level_shifter
 
 * SHIFTER TO SWITCH WIRING
 XWH0 h0 VSS cparasitic c=20f
@@ -46,24 +48,35 @@ XWL7 l7 VSS cparasitic c=20f
 XWH8 h8 VSS cparasitic c=20f
 XWHB8 hb8 VSS cparasitic c=20f
 XWL8 l8 VSS cparasitic c=20f
+XWF fine VSS cparasitic c=40f                   ; range lines to the selector and the buffer
+XWFB fineb VSS cparasitic c=40f
+XWLR lr VSS cparasitic c=5f
+XWE en VSS cparasitic c=30f                     ; enable lines to the comparator
+XWEB enb VSS cparasitic c=30f
+XWLE le VSS cparasitic c=5f
 
 * LADDER
 XLAD VDDH VSS VREFH VREFL vlad h0 hb0 l0 h1 hb1 l1 h2 hb2 l2 h3 hb3 l3 h4 hb4 l4 h5 hb5 l5 h6 hb6 l6 h7 hb7 l7 h8 hb8 l8 ladder
 XWLAD vlad VSS cparasitic c=50f                 ; ladder output to the buffer input
 
 * BUFFER
-XBUF VDDH VSS vlad FB TAP OUT ibuf buffer
+XBUF VDDH VSS vlad FB TAP OUT ibuf fine fineb buffer
 XWOUT OUT VSS cparasitic c=300f                 ; output strap to the anode pad
-XWTAP TAP VSS cparasitic c=80f                  ; tap to the comparator
+XWTAP TAP VSS cparasitic c=40f                  ; tap to the selector
+
+* RANGE SELECTOR
+XSEL VDDH VSS TAP OUT SEL fine fineb range_select
+XWSEL SEL VSS cparasitic c=80f                  ; selector to the comparator and the pair gate
 
 * COMPARATOR
-XCMP VDDH VDD VSS TAP TARGET CMP_CLK CMP icmp comparator
+XCMP VDDH VDD VSS SEL TARGET CMP_CLK CMP icmp en enb comparator
 XWTGT TARGET VSS cparasitic c=100f              ; target pad to the preamp
 XWCLK CMP_CLK VSS cparasitic c=20f
 XWCMP CMP VSS cparasitic c=20f
 .ends venbia_open
 
-* The loop bench opens FB; the macro closes it at the tap.
-.subckt venbia VDDH VDD VSS VREFH VREFL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 HALF CMP_CLK CMP TARGET OUT
-XCORE VDDH VDD VSS VREFH VREFL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 HALF CMP_CLK CMP TARGET OUT TAP TAP venbia_open
+* The loop bench opens the loop between the selector and the pair gate; the
+* macro closes it there.
+.subckt venbia VDDH VDD VSS VREFH VREFL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 HALF CMP_CLK CMP TARGET OUT RANGE CMP_EN
+XCORE VDDH VDD VSS VREFH VREFL CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 HALF CMP_CLK CMP TARGET OUT RANGE CMP_EN SEL SEL venbia_open
 .ends venbia
