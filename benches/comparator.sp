@@ -1,4 +1,4 @@
-Comparator offset, preamplifier gain and kickback
+Comparator offset, preamplifier gain, kickback, off current and wake-up
 
 * Trapezoidal integration with Sparse: with gear, mismatch sample 20 stops at
 * the SR latch flip of its first near-threshold trial, with Sparse and KLU
@@ -6,8 +6,13 @@ Comparator offset, preamplifier gain and kickback
 .option method=trap sparse
 
 * SUPPLIES
+* The comparator takes both supplies through its own ammeters, so that its
+* share reads apart from the bias.
 Vvddh vddh 0 {vddh}
 Vvdd vdd 0 {vdd}
+Vcmp_vddh vddh cmp_vddh 0
+Vcmp_vdd vdd cmp_vdd 0
+.csparam vddh_level={vddh} vdd_level={vdd}
 
 * BIAS
 xbias vddh 0 vlim ibuf icmp bias
@@ -18,7 +23,16 @@ XMibuf ibuf ibuf vddh vddh sg13_hv_pmos w=20u l=1u     ; the buffer's own bias d
 * from its operating point and strobes once.
 Vclock clock_src 0 pulse({vdd} 0 0.25u 100p 100p 0.5u 1u)
 Rclock clock_src clock_in 50
+XWclock clock_in 0 cparasitic c=20f                      ; without it, mismatch sample 3 stops at a clock edge
 xclock clk clock_in vdd 0 sg13g2_inv_1
+
+* ENABLE
+* EN and ENB are the shifter's H and HB outputs, hv logic levels through
+* 1 kOhm. They hold the enabled state through the offset search.
+Ven en_src 0 pwl(0 {vddh} 1 {vddh})
+Ren en_src en 1k
+Venb enb_src 0 pwl(0 0 1 0)
+Renb enb_src enb 1k
 
 * TAP AND TARGET
 * TAP is the divider midpoint (2 x 25 kOhm) and TARGET a tester pad.
@@ -31,12 +45,12 @@ Cpad target 0 2p                                         ; bond pad and ESD
 XWtarget target 0 cparasitic c=100f
 
 * COMPARATOR AND ITS LOAD
-xdut vddh vdd 0 tap target clk out icmp comparator
+xdut cmp_vddh cmp_vdd 0 tap target clk out icmp en enb comparator
 xload out_b out vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(tap) v(tap_src) v(xdut.dp) v(xdut.dn)
+save v(out) v(vdd) v(tap) v(tap_src) v(xdut.dp) v(xdut.dn) vcmp_vddh#branch vcmp_vdd#branch
 
 * OFFSET BY BISECTION
 * Each trial holds TAP and TARGET still, and CMP after the strobe is the
@@ -151,5 +165,70 @@ if $stopped
 end
 echo "offset_mv = $offset_mv"
 echo "kickback_mv = $kickback_mv"
+
+* ENABLE, OFF CURRENT AND WAKE-UP
+* One strobe sets CMP with TAP 5 mV above or below TARGET, CMP_EN falls at
+* 2 us and rises again at 52 us, and CLK stays low after the strobe.
+* off_current_ua is the comparator's current from VDDH and VDD together
+* over the last 5 us of the 50 us off time, the worse of the two runs.
+* wake_us is the time from the CMP_EN rise until both preamplifier outputs
+* stay within 1 mV of their level 10 us after it, the worse of the two runs.
+* CMP must keep its value through the off time and the wake-up, and every
+* run where it does not counts in hold_failures.
+set on_current_ua = 0
+set off_current_ua = 999
+set wake_us = 999
+set hold_failures = 0
+set worst_off = 0
+set worst_wake = 0
+set enable_stopped = 0
+alter vtarget dc = 0.7
+alter @vclock[pulse] = [ $&vdd_level 0 0.25u 100p 100p 0.5u 1 ]
+alter @ven[pwl] = [ 0 $&vddh_level 2u $&vddh_level 2.001u 0 52u 0 52.001u $&vddh_level ]
+alter @venb[pwl] = [ 0 0 2u 0 2.001u $&vddh_level 52u $&vddh_level 52.001u 0 ]
+foreach side 1 -1
+  let tap_level = 0.7 + $side*5e-3
+  alter vtap dc = tap_level
+  tran 10n 62u
+  let finished = time[length(time) - 1] ge 61.9e-6
+  if not finished
+    set enable_stopped = 1
+  end
+  let supply = i(vcmp_vddh) + i(vcmp_vdd)
+  meas tran on_supply avg supply from=1.5u to=2u
+  meas tran off_supply avg supply from=47u to=52u
+  let on_ua = 1e6*on_supply
+  set on_current_ua = "$&on_ua"
+  let off_ua = 1e6*abs(off_supply)
+  let worst_off = max(off_ua, $worst_off)
+  set worst_off = "$&worst_off"
+  meas tran dp_final avg v(xdut.dp) from=61.5u to=62u
+  meas tran dn_final avg v(xdut.dn) from=61.5u to=62u
+  let drift = max(abs(v(xdut.dp) - dp_final), abs(v(xdut.dn) - dn_final))
+  meas tran settled when drift=1m fall=last from=52u to=62u
+  let wake = 1e6*(settled - 52e-6)
+  let worst_wake = max(wake, $worst_wake)
+  set worst_wake = "$&worst_wake"
+  meas tran cmp_low min v(out) from=1u to=62u
+  meas tran cmp_high max v(out) from=1u to=62u
+  if $side gt 0
+    let held = cmp_low gt 0.5*$&vdd_level
+  else
+    let held = cmp_high lt 0.5*$&vdd_level
+  end
+  if not held
+    let failures = $hold_failures + 1
+    set hold_failures = "$&failures"
+  end
+  destroy all
+end
+if $enable_stopped eq 0
+  set off_current_ua = "$worst_off"
+  set wake_us = "$worst_wake"
+end
+echo "on_current_ua = $on_current_ua"
+echo "off_current_ua = $off_current_ua"
+echo "wake_us = $wake_us"
+echo "hold_failures = $hold_failures"
 .endc
 .end

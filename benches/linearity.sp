@@ -82,18 +82,21 @@ Rb7 s7 c7 200
 Rhalf half 0 200
 
 * MACRO AND LOAD
-Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out venbia
+* Standard range, comparator off, as with a held code.
+Rrange range 0 200
+Rcmp_en cmp_en 0 200
+Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out range cmp_en venbia
 Vbias vbias 0 28
 Vfire fire 0 0
 Xsipm out vbias fire sipm
 
-.save v(out) v(xdut.tap)
+.save v(out) v(xdut.xcore.tap)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 50n 54u
-wrdata linearity.txt v(out) v(xdut.tap)
+wrdata linearity.txt v(out) v(xdut.xcore.tap)
 .endc
 .end

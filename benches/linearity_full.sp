@@ -61,7 +61,10 @@ Rstrobe cmp_clk 0 200
 .nodeset v(xdut.xcore.xls8.a)={(1-bit8)*vddh} v(xdut.xcore.xls8.b)={bit8*vddh} v(xdut.xcore.xls8.ab)={bit8*vddh} v(xdut.xcore.xls8.bb)={(1-bit8)*vddh} v(xdut.xcore.xls8.gh)={bit8*vddh} v(xdut.xcore.xls8.gh1)={bit8*vddh} v(xdut.xcore.xls8.gh2)={bit8*vddh} v(xdut.xcore.xls8.gl)={(1-bit8)*vddh} v(xdut.xcore.xls8.gl1)={(1-bit8)*vddh} v(xdut.xcore.xls8.gl2)={(1-bit8)*vddh} v(xdut.xcore.xls8.nl)={bit8*vddh} v(xdut.xcore.h8)={bit8*vddh} v(xdut.xcore.hb8)={(1-bit8)*vddh} v(xdut.xcore.l8)={(1-bit8)*vddh} v(xdut.xcore.xls8.db)={(1-bit8)*vdd}
 
 * MACRO AND LOAD
-Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out venbia
+* Standard range, comparator off, as with a held code.
+Rrange range 0 200
+Rcmp_en cmp_en 0 200
+Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out range cmp_en venbia
 Vbias vbias 0 28
 Vfire fire 0 0
 Xsipm out vbias fire sipm
@@ -97,8 +100,8 @@ while value < 256
       if converged > 0
         let out_mv = floor(1000*v(out))
         let out_rest = v(out) - out_mv/1000
-        let tap_mv = floor(1000*v(xdut.tap))
-        let tap_rest = v(xdut.tap) - tap_mv/1000
+        let tap_mv = floor(1000*v(xdut.xcore.tap))
+        let tap_rest = v(xdut.xcore.tap) - tap_mv/1000
         echo "level $&value $&out_mv $&out_rest $&tap_mv $&tap_rest"
         set found = 1
       end

@@ -11,12 +11,14 @@ Level shifters driving the ladder switches
 
 * SOLVER
 * KLU runs this deck about four times faster than Sparse 1.3, whose fill-in
-* grows with the driver rails shared by the nine shifters. With reltol at
-* 1e-3 one run in ten stopped with "timestep too small" at xbias.vbp, so
-* reltol stays at the sign-off's value. Trapezoidal integration takes about
+* grows with the driver rails shared by the shifters. With reltol at 1e-3
+* one run in ten stopped with "timestep too small" at xbias.vbp, so reltol
+* stays at the sign-off's value. Trapezoidal integration takes about
 * a third fewer Newton iterations than second-order gear on this deck and
 * gives the same delays (doc/failures.md, Shifters bench run time).
-.option klu abstol=1e-10 method=trap
+* The truncation tolerance is raised after the first half of the supply
+* ramp, in the control block below.
+.option klu abstol=1e-10 method=trap trtol=7
 
 * SUPPLIES
 * Supplies and references ramp up together from zero. The operating point
@@ -29,10 +31,10 @@ Vvdd vdd 0 pwl(0 0 0.1u 0 0.3u {vdd})
 XBIAS vddh 0 vlim ibuf icmp bias
 XIBUF ibuf ibuf vddh vddh sg13_hv_pmos w=20u l=1u
 XICMP icmp icmp vddh vddh sg13_hv_pmos w=8u l=2u
-XWLIM vlim 0 cparasitic c=150f                  ; limiter line across the nine shifters
+XWLIM vlim 0 cparasitic c=180f                  ; limiter line along the eleven shifters
 XSUP vddh vdd 0 vlim vsw vswb switch_supply
-XWSW vsw 0 cparasitic c=150f                    ; driver rails across the nine shifters
-XWSWB vswb 0 cparasitic c=150f
+XWSW vsw 0 cparasitic c=180f                    ; driver rails along the eleven shifters
+XWSWB vswb 0 cparasitic c=180f
 
 * CODE INPUTS
 Vcode codesrc 0 pulse(0 {vdd} {start} 100p 100p {half-100p} {2*half})
@@ -46,6 +48,8 @@ XDRV5 d5 code vdd 0 sg13g2_buf_2
 XDRV6 d6 code vdd 0 sg13g2_buf_2
 XDRV7 d7 code vdd 0 sg13g2_buf_2
 XDRV8 d8 code vdd 0 sg13g2_buf_2
+XDRV9 d9 code vdd 0 sg13g2_buf_2                ; RANGE
+XDRV10 d10 code vdd 0 sg13g2_buf_2              ; CMP_EN
 
 * SHIFTERS
 XLS0 vddh vdd 0 d0 vlim vsw vswb h0 hb0 l0 level_shifter
@@ -57,6 +61,8 @@ XLS5 vddh vdd 0 d5 vlim vsw vswb h5 hb5 l5 level_shifter
 XLS6 vddh vdd 0 d6 vlim vsw vswb h6 hb6 l6 level_shifter
 XLS7 vddh vdd 0 d7 vlim vsw vswb h7 hb7 l7 level_shifter
 XLS8 vddh vdd 0 d8 vlim vsw vswb h8 hb8 l8 level_shifter
+XLS9 vddh vdd 0 d9 vlim vsw vswb h9 hb9 l9 level_shifter
+XLS10 vddh vdd 0 d10 vlim vsw vswb h10 hb10 l10 level_shifter
 
 * GATE LINE WIRING
 XWH0 h0 0 cparasitic c=20f
@@ -86,6 +92,23 @@ XWL7 l7 0 cparasitic c=20f
 XWH8 h8 0 cparasitic c=20f
 XWHB8 hb8 0 cparasitic c=20f
 XWL8 l8 0 cparasitic c=20f
+XWH9 h9 0 cparasitic c=40f                      ; range lines to the selector and the buffer
+XWHB9 hb9 0 cparasitic c=40f
+XWL9 l9 0 cparasitic c=5f
+XWH10 h10 0 cparasitic c=30f                    ; enable lines to the comparator
+XWHB10 hb10 0 cparasitic c=30f
+XWL10 l10 0 cparasitic c=5f
+
+* RANGE AND CMP_EN LOADS
+* In the macro these lines drive only the range selector, a Miller-branch
+* switch and the comparator enable. Each is loaded here with the gates of
+* one lower-bit ladder leg instead, which is heavier than any of them.
+XGL9 vrefl l9 vrefl 0 sg13_hv_nmos w={ladder_wl} l=0.45u ng=2
+XGN9 vrefh h9 vrefh 0 sg13_hv_nmos w={ladder_wn} l=0.45u ng=3
+XGP9 vrefh hb9 vrefh vddh sg13_hv_pmos w={ladder_wp} l=0.45u ng=6
+XGL10 vrefl l10 vrefl 0 sg13_hv_nmos w={ladder_wl} l=0.45u ng=2
+XGN10 vrefh h10 vrefh 0 sg13_hv_nmos w={ladder_wn} l=0.45u ng=3
+XGP10 vrefh hb10 vrefh vddh sg13_hv_pmos w={ladder_wp} l=0.45u ng=6
 
 * LADDER AND REFERENCES
 XLAD vddh 0 vrefh vrefl out h0 hb0 l0 h1 hb1 l1 h2 hb2 l2 h3 hb3 l3 h4 hb4 l4 h5 hb5 l5 h6 hb6 l6 h7 hb7 l7 h8 hb8 l8 ladder
@@ -99,15 +122,32 @@ XCOUT out 0 cap_cmim w=36.5u l=36.5u             ; 2 pF, buffer input and wiring
 * starting point. uic takes it as it is: the operating point there fails
 * at xsup.gp, where no device conducts, and ends in the transient fallback.
 .tran 10n {start+2*half} 0 200n uic
-.save v(d0) v(h0) v(hb0) v(l0) v(d1) v(h1) v(hb1) v(l1) v(d2) v(h2) v(hb2) v(l2) v(d3) v(h3) v(hb3) v(l3) v(d4) v(h4) v(hb4) v(l4) v(d5) v(h5) v(hb5) v(l5) v(d6) v(h6) v(hb6) v(l6) v(d7) v(h7) v(hb7) v(l7) v(d8) v(h8) v(hb8) v(l8)
+.save v(d0) v(h0) v(hb0) v(l0) v(d1) v(h1) v(hb1) v(l1) v(d2) v(h2) v(hb2) v(l2) v(d3) v(h3) v(hb3) v(l3) v(d4) v(h4) v(hb4) v(l4) v(d5) v(h5) v(hb5) v(l5) v(d6) v(h6) v(hb6) v(l6) v(d7) v(h7) v(hb7) v(l7) v(d8) v(h8) v(hb8) v(l8) v(d9) v(h9) v(hb9) v(l9) v(d10) v(h10) v(hb10) v(l10)
 
 .control
+set num_threads=1
+
 * RESULTS IF THE RUN FAILS
 * A run that gives no vectors stops at the first line below, so these stay.
 let failures = 999
 let delay = 1
 
+* STEP CONTROL BY PHASE
+* Keep trtol at 7 until VDDH is past about 1.5 V. While the bias start-up
+* node SU dips below ground there, larger steps (trtol 40 or 100, trap or
+* gear) stopped the run with "timestep too small" at xbias.vbp. From then
+* on trtol 50 takes about 40 % off the run and lengthens the delays by 1 to
+* 8 ps (70 lengthened them by 11 ps). A run that stops in the first phase
+* is not resumed, because resume would start it again from zero and hide
+* the stop.
+stop when time > 0.2u
 run
+let reached = time[length(time) - 1]
+if reached ge 0.2u
+  delete all
+  option trtol=50
+  resume
+end
 
 * SEGMENTS
 * Levels and crossings are interpolated between time points, so a check
@@ -120,7 +160,7 @@ let span = t1 - t0 + (t1 eq t0)
 let failures = 0*last
 let delay = 0*last
 
-foreach i 0 1 2 3 4 5 6 7 8
+foreach i 0 1 2 3 4 5 6 7 8 9 10
   let d = v(d$i)
   let h = v(h$i)
   let hb = v(hb$i)

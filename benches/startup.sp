@@ -15,8 +15,13 @@ Vtarget target_src 0 0.8
 Rtarget target_src target 1k
 Xstrobe cmp_clk 0 vdd 0 sg13g2_buf_2
 
+* RANGE AND COMPARATOR ENABLE
+* The logic holds both low while idle, and its outputs follow VDD up.
+Xrange range 0 vdd 0 sg13g2_buf_2
+Xcmp_en cmp_en 0 vdd 0 sg13g2_buf_2
+
 * MACRO AND LOAD
-Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out venbia
+Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out range cmp_en venbia
 Vbias vbias 0 28
 Vfire fire 0 0
 Xsipm out vbias fire sipm
@@ -43,6 +48,8 @@ XMhold_p xdut.xcore.xbias.vbp hold_p vddh vddh sg13_hv_pmos w=8u l=0.45u
 .control
 set num_threads=1
 set worst = 0
+set out_low = 999
+set out_high = -999
 foreach case 1 2 3 4 5
 
   * CASE SETTINGS
@@ -57,6 +64,7 @@ foreach case 1 2 3 4 5
     alterparam high_delay=0
     alterparam core_delay=0
     set release = 15e-6
+    set up = 10.001e-6
     set order = 2
     set step = 20e-9
     set stop = 35e-6
@@ -68,6 +76,7 @@ foreach case 1 2 3 4 5
     alterparam high_delay=0
     alterparam core_delay=10u
     set release = 10.001e-6
+    set up = 10.001e-6
     set order = 2
     set step = 20e-9
     set stop = 40e-6
@@ -79,6 +88,7 @@ foreach case 1 2 3 4 5
     alterparam high_delay=10u
     alterparam core_delay=0
     set release = 20.001e-6
+    set up = 20.001e-6
     set order = 2
     set step = 20e-9
     set stop = 40e-6
@@ -90,6 +100,7 @@ foreach case 1 2 3 4 5
     alterparam high_delay=0
     alterparam core_delay=1m
     set release = 1.000001e-3
+    set up = 1.000001e-3
     set order = 1
     set step = 2e-6
     set stop = 2.02e-3
@@ -101,6 +112,7 @@ foreach case 1 2 3 4 5
     alterparam high_delay=1m
     alterparam core_delay=0
     set release = 2.000001e-3
+    set up = 2.000001e-3
     set order = 1
     set step = 2e-6
     set stop = 2.02e-3
@@ -167,6 +179,28 @@ foreach case 1 2 3 4 5
     end
   end
   echo "OUT error $error LSB"
+
+  * OUT WHILE THE SUPPLIES COME UP
+  * From the moment VDDH and both references are up to the end of the case.
+  * A run that stops early leaves a failing -999 and 999. The zero-current
+  * case is not counted: its clamps hold the bias, and so every buffer
+  * current, at zero after the supplies are up, and OUT then sits near VSS.
+  if $case gt 1
+    let out_min = -999
+    let out_max = 999
+    if finished
+      let inside = time ge $up
+      let out_min = vecmin(v(out) + 999*(1 - inside))
+      let out_max = vecmax(v(out) - 999*(1 - inside))
+    end
+    echo "OUT from $up s on: $&out_min to $&out_max V"
+    if out_min lt $out_low
+      set out_low = "$&out_min"
+    end
+    if out_max gt $out_high
+      set out_high = "$&out_max"
+    end
+  end
   let magnitude = abs($error)
   if magnitude gt $worst
     set worst = "$&magnitude"
@@ -181,5 +215,7 @@ foreach case 1 2 3 4 5
   end
 end
 echo "out_error_lsb = $worst"
+echo "out_low_v = $out_low"
+echo "out_high_v = $out_high"
 .endc
 .end

@@ -13,7 +13,11 @@ Venbia trim near the top of the range, one search over mismatch
 .param target={0.2+(250+0.45)*lsb_tap}
 
 Vtarget target_src 0 {target}
-Xchannel target_src out done busy out_of_range tap half channel_rig
+* START AND RANGE
+Vstart start 0 pulse(0 {vdd} 20u 2n 2n 8u 100u)
+Vrange range_src 0 0
+
+Xchannel target_src start range_src out done busy out_of_range sel half cmp_en channel_rig
 
 .save v(out) v(target_src) v(done) v(out_of_range)
 
