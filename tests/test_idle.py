@@ -57,10 +57,18 @@ def test_sweep_without_header_fails(tmp_path):
 
 # IDLE LOG
 def test_current_from_log():
-    assert idle.parse_current("high = -3.7e-04\ncurrent_ua = 488.134\n") == pytest.approx(488.134)
+    log = "high = -3.7e-04\ncurrent_ua = 438.134\nhigh = -3.6e-04\nfine_current_ua = 431.5\n"
+    assert idle.parse_current(log) == {"current_ua": pytest.approx(438.134), "fine_current_ua": pytest.approx(431.5)}
 
 
-@pytest.mark.parametrize("log", ["", "current_ua = \n", "current_ua = nan\n", "current_ua = 1\ncurrent_ua = 2\n"])
+def test_ranges_in_either_order():
+    log = "fine_current_ua = 431.5\ncurrent_ua = 438.1\n"
+    assert idle.parse_current(log) == {"current_ua": pytest.approx(438.1), "fine_current_ua": pytest.approx(431.5)}
+
+
+@pytest.mark.parametrize("log", ["", "current_ua = \nfine_current_ua = 1\n", "current_ua = nan\nfine_current_ua = 1\n",
+                                 "current_ua = 1\ncurrent_ua = 2\nfine_current_ua = 1\n", "current_ua = 438.1\n",
+                                 "fine_current_ua = 431.5\n"])
 def test_bad_log_fails(log):
     with pytest.raises(ValueError):
         idle.parse_current(log)
@@ -70,3 +78,12 @@ def test_deck_runs_the_chosen_code():
     text = idle.deck("header.spice", "cells.spice", 85)
     assert "code_source value=85 lsb_half=0" in text
     assert ".include header.spice" in text and ".include cells.spice" in text
+
+
+def test_deck_reads_each_range_after_the_change():
+    text = idle.deck("header.spice", "cells.spice", 85)
+    assert "Rcmp_en cmp_en 0 200" in text
+    change = idle.CHANGE_AT
+    standard, fine = idle.WINDOWS["current_ua"], idle.WINDOWS["fine_current_ua"]
+    assert standard[1] <= change < fine[0]
+    assert f"avg i(v.xsupplies.vvddh) from={fine[0]:g} to={fine[1]:g}" in text

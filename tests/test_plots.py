@@ -230,3 +230,38 @@ def test_disagreement_with_the_run_fails():
     plots.agree("figure", 0.6045, 0.6046, 1e-3)
     with pytest.raises(ValueError):
         plots.agree("figure", 0.6045, 0.6065, 1e-3)
+
+
+# LOOP RECORDS OF BOTH RANGES
+def write_loop_run(folder, gains, phase_lines=None):
+    """A loop run folder: one record a range and code, and the phases that the run printed."""
+    phases = []
+    for fine, gain in enumerate(gains):
+        for code in plots.LOOP_CODES:
+            frequency, gain_db, phase_deg = loop_record(gain, [100, 2e6])
+            np.savetxt(folder / f"loop_{fine}_{code}.txt", np.column_stack([frequency, gain_db, frequency, phase_deg]))
+            phases.append(plots.crossover(frequency, gain_db, phase_deg)[1])
+    lines = phase_lines if phase_lines is not None else [f"phase_deg = {phase:.6e}" for phase in phases]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_loop_corner_reads_the_fine_range_after_the_standard_range(tmp_path):
+    write_loop_run(tmp_path, [1e4, 4e4])
+    standard = plots.loop_corner(tmp_path, 0)
+    fine = plots.loop_corner(tmp_path, 1)
+    assert fine[255][3] > 2 * standard[255][3]
+    assert standard[0][4] > fine[0][4]
+
+
+def test_loop_corner_of_one_range_only_fails(tmp_path):
+    write_loop_run(tmp_path, [1e4, 4e4], phase_lines=["phase_deg = -100", "phase_deg = -101"])
+    with pytest.raises(ValueError):
+        plots.loop_corner(tmp_path, 0)
+
+
+def test_loop_corner_with_swapped_ranges_fails(tmp_path):
+    write_loop_run(tmp_path, [1e4, 4e4])
+    lines = (tmp_path / "run.log").read_text().splitlines()
+    (tmp_path / "run.log").write_text("\n".join(lines[2:] + lines[:2]) + "\n")
+    with pytest.raises(ValueError):
+        plots.loop_corner(tmp_path, 0)

@@ -24,7 +24,7 @@ from tools import ladder_sweep, model_fit
 ROOT = Path(__file__).resolve().parent.parent
 SECTIONS = ladder_sweep.SECTIONS
 
-MACRO = ("Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out tap tap "
+MACRO = ("Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out range cmp_en sel sel "
          "venbia_open")
 
 # Both ends, every bit alone and every bit cleared: every branch of the
@@ -45,6 +45,10 @@ STEP = 0.1e-3                          # V
 WINDOW = 2.0e-3                        # V each side
 TRIAL = 1e-6                           # s a step, strobed from 0.25 to 0.75 us and read at 0.9 us
 PROBES = ("out", "tap", "vlad", "refh", "refl") + ladder_sweep.NODES
+# Standard range, comparator on, as during a search
+MODE_PINS = ["Rrange range 0 200",
+             "Vcmp_en cmp_en_src 0 {vdd}",
+             "Rcmp_en cmp_en_src cmp_en 200"]
 SIPM_LOAD = ["Vbias vbias 0 28",
              "Vfire fire 0 0",
              "Xsipm out vbias fire sipm"]
@@ -82,6 +86,9 @@ def supply_lines(vddh, vdd):
             f"Vrefl refl_src 0 {high.format(level=ladder_sweep.VREFL)}",
             f"Rrefl refl_src vrefl {model_fit.PAD_RESISTANCE:g}",
             "",
+            "* RANGE AND COMPARATOR ENABLE",
+            *MODE_PINS,
+            "",
             "* LOAD",
             *SIPM_LOAD,
             "",
@@ -110,7 +117,7 @@ def pin_sources(words, vdd):
 
 def count_deck(header, netlist, vddh, vdd, record):
     """The macro counting through COUNT, one dwell a word, with the strobe held low."""
-    vectors = ["v(out)", "v(tap)", "v(xdut.vlad)",
+    vectors = ["v(out)", "v(xdut.tap)", "v(xdut.vlad)",
                f"(v(refh_src)-v(vrefh))/{model_fit.PAD_RESISTANCE:g}",
                f"(v(vrefl)-v(refl_src))/{model_fit.PAD_RESISTANCE:g}"]
     vectors += [f"v({node})" if node.startswith("vref") else f"v(xdut.xlad.{node})" for node in ladder_sweep.NODES]

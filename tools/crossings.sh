@@ -17,7 +17,7 @@ declare -A figures=(
   [settling]="settle_us charge_pc:3"
   [startup]="startup_us peak_reference_ma out_error_lsb"
   [comparator]="offset_mv"
-  [noise]="noise_uv:3"
+  [noise]="noise_uv:3 fine_noise_uv:3"
   [trim_mid]="error_lsb"
 )
 sampled=" shifters comparator trim_mid "

@@ -13,9 +13,11 @@ from tools import ladder_sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 256
-AVERAGE_FROM = 60e-6
-AVERAGE_TO = 80e-6
-FIGURE = re.compile(r"^current_ua = (\S+)$", re.MULTILINE)
+CHANGE_AT = 80e-6                        # RANGE rises here, after the standard-range window
+# A 1 us step ceiling in place of the 50 ns print step halves the run and gives
+# the same currents to the printed digit at typ.
+WINDOWS = {"current_ua": (60e-6, 80e-6), "fine_current_ua": (140e-6, 160e-6)}
+FIGURE = re.compile(r"^(fine_current_ua|current_ua) = (\S+)$", re.MULTILINE)
 
 
 def read_sweep(path):
@@ -36,7 +38,8 @@ def worst_code(currents):
 
 
 def deck(header, netlist, code):
-    """The macro idle at one code with the strobe low, printing the average current of every supply and pad."""
+    """The macro idle at one code with the strobe and CMP_EN low, in the standard range and then in the fine
+    range, printing the average current of every supply and pad in each."""
     lines = [f"Venbia idle current, code {code} with the clock stopped",
              f".include {header}",
              f".include {netlist}",
@@ -52,8 +55,13 @@ def deck(header, netlist, code):
              "Rtarget target_src target 1k",
              "Rstrobe cmp_clk 0 200",
              "",
+             "* RANGE AND COMPARATOR ENABLE",
+             f"Vrange range_src 0 pwl(0 0 {CHANGE_AT:g} 0 {CHANGE_AT + 1e-7:g} {{vdd}})",
+             "Rrange range_src range 200",
+             "Rcmp_en cmp_en 0 200",
+             "",
              "* MACRO AND LOAD",
-             "Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out venbia",
+             "Xdut vddh vdd 0 vrefh vrefl c0 c1 c2 c3 c4 c5 c6 c7 half cmp_clk cmp target out range cmp_en venbia",
              "Vbias vbias 0 28",
              "Vfire fire 0 0",
              "Xsipm out vbias fire sipm",
@@ -61,20 +69,21 @@ def deck(header, netlist, code):
              ".control",
              "set num_threads=1",
              "save v.xsupplies.vvddh#branch v.xsupplies.vvdd#branch v.xsupplies.vrefh#branch v.xsupplies.vrefl#branch",
-             "tran 50n 80u"]
-    window = f"from={AVERAGE_FROM:g} to={AVERAGE_TO:g}"
-    for name, source in (("high", "vvddh"), ("core", "vvdd"), ("reference_high", "vrefh"), ("reference_low", "vrefl")):
-        lines.append(f"meas tran {name} avg i(v.xsupplies.{source}) {window}")
-    lines += ["let current = 1e6*(abs(high) + abs(core) + abs(reference_high) + abs(reference_low))",
-              'echo "current_ua = $&current"',
-              ".endc",
+             f"tran 50n {max(end for _, end in WINDOWS.values()) * 1e6:g}u 0 1u"]
+    for figure, (begin, end) in WINDOWS.items():
+        window = f"from={begin:g} to={end:g}"
+        for name, source in (("high", "vvddh"), ("core", "vvdd"), ("reference_high", "vrefh"), ("reference_low", "vrefl")):
+            lines.append(f"meas tran {name} avg i(v.xsupplies.{source}) {window}")
+        lines += ["let current = 1e6*(abs(high) + abs(core) + abs(reference_high) + abs(reference_low))",
+                  f'echo "{figure} = $&current"']
+    lines += [".endc",
               ".end",
               ""]
     return "\n".join(lines)
 
 
 def idle_current(out_dir, header, netlist, code):
-    """Run the idle deck in out_dir and return the current it prints (uA)."""
+    """Run the idle deck in out_dir and return the currents it prints (uA), by figure name."""
     deck_path = Path(out_dir) / "idle.sp"
     deck_path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), code))
     run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=out_dir, capture_output=True, text=True)
@@ -86,17 +95,22 @@ def idle_current(out_dir, header, netlist, code):
 
 
 def parse_current(log):
-    """The one current_ua figure of an idle log, which must be a finite number."""
-    found = FIGURE.findall(log)
-    if len(found) != 1:
-        raise ValueError(f"expected one current_ua line in the idle log, found {len(found)}")
-    try:
-        current = float(found[0])
-    except ValueError:
-        raise ValueError(f"current_ua does not parse: {found[0]!r}") from None
-    if not math.isfinite(current):
-        raise ValueError(f"current_ua is not finite: {found[0]}")
-    return current
+    """The current_ua and fine_current_ua figures of an idle log, one each, which must be finite numbers."""
+    currents = {}
+    for name, text in FIGURE.findall(log):
+        if name in currents:
+            raise ValueError(f"more than one {name} line in the idle log")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{name} does not parse: {text!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite: {text}")
+        currents[name] = value
+    missing = [name for name in WINDOWS if name not in currents]
+    if missing:
+        raise ValueError(f"no {missing[0]} line in the idle log")
+    return currents
 
 
 def main(argv=None):
@@ -121,12 +135,13 @@ def main(argv=None):
         print(f"reference current at code {code}: {1e6 * currents[code]:.2f} uA (code 255: {1e6 * currents[255]:.2f} uA)")
 
         # IDLE TRANSIENT
-        current = idle_current(out_dir, header, netlist, code)
+        currents = idle_current(out_dir, header, netlist, code)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"idle: {error}", file=sys.stderr)
         return 1
     print(f"worst_code = {code}")
-    print(f"current_ua = {current:.4f}")
+    for name in WINDOWS:
+        print(f"{name} = {currents[name]:.4f}")
     return 0
 
 

@@ -331,47 +331,52 @@ def plot_settling(args):
 
 
 # LOOP GAIN
-def loop_corner(folder):
-    """Gain, phase and phase margin of each code, checked against the phases that the run printed."""
+RANGES = {0: ("loop", "standard range"), 1: ("loop_fine", "fine range")}
+
+
+def loop_corner(folder, fine):
+    """Gain, phase and phase margin of each code in one range, checked against the phases that the run printed.
+    The run prints the standard range's codes first and then the fine range's."""
     phases = printed(folder / "run.log", "phase_deg")
-    if len(phases) != len(LOOP_CODES):
-        raise ValueError(f"{folder}: {len(phases)} printed phases for {len(LOOP_CODES)} codes")
+    if len(phases) != len(RANGES) * len(LOOP_CODES):
+        raise ValueError(f"{folder}: {len(phases)} printed phases for {len(LOOP_CODES)} codes in {len(RANGES)} ranges")
     curves = {}
-    for code, phase_printed in zip(LOOP_CODES, phases):
-        frequency, (gain_db, phase_deg) = read_wrdata(folder / f"loop_{code}.txt", 2)
+    for code, phase_printed in zip(LOOP_CODES, phases[fine * len(LOOP_CODES):(fine + 1) * len(LOOP_CODES)]):
+        frequency, (gain_db, phase_deg) = read_wrdata(folder / f"loop_{fine}_{code}.txt", 2)
         unity, phase = crossover(frequency, gain_db, phase_deg)
-        agree(f"{folder.name} phase at crossover, code {code}", phase, phase_printed, 1e-3)
+        agree(f"{folder.name} phase at crossover, range {fine}, code {code}", phase, phase_printed, 1e-3)
         curves[code] = (frequency, gain_db, phase_deg, unity, 180 + phase)
     return curves
 
 
 def plot_loop(args):
     spec = simulate(args, "loop", ["loop"], ["--corner", ",".join(CORNERS)])
-    figure, (gain, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    kinds = set()
-    for corner in CORNERS:
-        folder = run_folder(spec, "loop", corner)
-        kinds.add(netlist_kind(folder))
-        curves = loop_corner(folder)
-        for code, style in zip(LOOP_CODES, ("-", "--")):
-            frequency, gain_db, phase_deg, _, _ = curves[code]
-            gain.semilogx(frequency, gain_db, style, color=COLOURS[corner], linewidth=1)
-            phase.semilogx(frequency, phase_deg, style, color=COLOURS[corner], linewidth=1)
-        code = min(curves, key=lambda code: curves[code][4])
-        unity, margin = curves[code][3], curves[code][4]
-        phase.plot([unity, unity], [-180, margin - 180], color=COLOURS[corner], linewidth=2.5, alpha=0.6,
-                   label=f"phase margin at {corner}: {margin:.1f} deg at {unity / 1e6:.2f} MHz, code {code}")
-    gain.axhline(0, color="black", linewidth=0.6)
-    phase.axhline(-180, color="black", linewidth=0.6)
-    gain.set(ylabel="gain (dB)")
-    phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)", ylim=(-230, 15), xlim=(10, 1e8))
-    phase.set_yticks([-180, -90, 0])
-    gain.set_ylim(-60, 90)
-    phase.legend(fontsize=6.5, loc="lower left")
-    gain.set_title(f"Buffer loop gain with the SiPM load at typ, slow and fast, codes 0 (solid) and 255 (dashed)\n"
-                   f"({', '.join(sorted(kinds))})", fontsize=8)
-    figure.tight_layout()
-    save(figure, "loop")
+    for fine, (name, label) in RANGES.items():
+        figure, (gain, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+        kinds = set()
+        for corner in CORNERS:
+            folder = run_folder(spec, "loop", corner)
+            kinds.add(netlist_kind(folder))
+            curves = loop_corner(folder, fine)
+            for code, style in zip(LOOP_CODES, ("-", "--")):
+                frequency, gain_db, phase_deg, _, _ = curves[code]
+                gain.semilogx(frequency, gain_db, style, color=COLOURS[corner], linewidth=1)
+                phase.semilogx(frequency, phase_deg, style, color=COLOURS[corner], linewidth=1)
+            code = min(curves, key=lambda code: curves[code][4])
+            unity, margin = curves[code][3], curves[code][4]
+            phase.plot([unity, unity], [-180, margin - 180], color=COLOURS[corner], linewidth=2.5, alpha=0.6,
+                       label=f"phase margin at {corner}: {margin:.1f} deg at {unity / 1e6:.2f} MHz, code {code}")
+        gain.axhline(0, color="black", linewidth=0.6)
+        phase.axhline(-180, color="black", linewidth=0.6)
+        gain.set(ylabel="gain (dB)")
+        phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)", ylim=(-230, 15), xlim=(10, 1e8))
+        phase.set_yticks([-180, -90, 0])
+        gain.set_ylim(-60, 90)
+        phase.legend(fontsize=6.5, loc="lower left")
+        gain.set_title(f"Buffer loop gain with the SiPM load, {label}, typ, slow and fast\n"
+                       f"codes 0 (solid) and 255 (dashed), {', '.join(sorted(kinds))}", fontsize=8)
+        figure.tight_layout()
+        save(figure, name)
 
 
 # LEVEL-SHIFTER DELAY
