@@ -243,3 +243,104 @@ and three short simulations. The table keeps the findings in the same form.
        step ceiling instead of the 20 ns print step, which halves their run time
        and moves no result by more than 2.3e-5 LSB.
      - The CPU time of the whole ``.ci/run``, measured with ``/usr/bin/time``.
+
+Review of the fine range and the comparator enable
+--------------------------------------------------
+
+The plan for the fine range, the comparator enable and temperature tracking was read
+against the specification, the plan and the landed netlists, to be broken by reading.
+Each finding was checked against the netlists and the measured figures before the plan
+was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CMP_EN falls at the end of a search and the tail node drops by about 0.3 V,
+       so the 9.5 pF gates of the preamp pair pull about 1 pC out of the compared
+       node. In the standard range that charge comes from OUT through the 4.6 pF
+       across the upper divider half, which moves OUT by 75 to 200 mV and puts 1 to
+       3 pC into the readout after every trim.
+     - serious
+     - CMP_EN low opens the bias sink and the link from the mirror diode to the
+       tail's gate line, and a never-switched 80 nA pull-up lifts that line into
+       2 pF, so the tail fades over 10 to 20 us and FB gives up its charge slowly
+       enough for the loop to follow.
+     - ``channel`` at every corner, which ends a search in each range and prints
+       OUT's departure and the readout charge after CMP_EN falls (rows
+       ``search_end_departure`` and ``search_end_charge``).
+   * - Held against the true temperature, a 0.5 K temperature word leaves
+       k x 0.25 K of error between codes, 1.5 LSB at 55 mV/K in the standard range,
+       and a word that dithers by one code makes the held word hunt.
+     - serious
+     - An 11-bit temperature word in 1/16 K, a slope with eight fractional bits,
+       the target from the mean of four samples, and the model row judged against
+       V_BR at the temperature that the word reports.
+     - Temperature tracking is not built yet (``signoff/pending``).
+   * - Doubling the feedback factor in the fine range roughly doubles the phase
+       lost to the far poles, to about 62 deg at fast and 56 deg at the slow
+       crossing with bcs passives, and after a range change to 1.3455 V OUT would
+       overshoot by about 26 mV on the side that raises the overvoltage.
+     - serious
+     - A second Miller capacitor with its own nulling resistor is switched in with
+       RANGE, with its floating plate held at a bias node while it is out.
+     - ``loop`` (row ``fine_phase_margin``) and ``endpoints`` (rows
+       ``range_change_overshoot`` and ``range_change_settling``) at every corner,
+       fault ``fine_miller_missing``.
+   * - ``range`` changes in period 12 of a standard-range search. The restart
+       would run in the old range, and when it ends the copied range counts as a
+       change after the search and clears done, leaving a code of the other range.
+     - moderate
+     - ``range`` is latched at every start and restart, a change during a search
+       restarts it in the new range, a change after it clears done, and the range
+       is held with the code.
+     - ``logic`` (range changes during and after a search in both directions).
+   * - While the switch supply holds, a selector built like a ladder leg opens
+       both gates, so FB floats, the buffer runs open loop and OUT sits at a rail
+       until the hold releases.
+     - moderate
+     - The TAP gate is on in the held and unpowered states, and the selector
+       makes before it breaks in both directions.
+     - ``startup`` at every corner, which prints the lowest and highest OUT from
+       the moment VDDH and both references are up (rows ``startup_out_low`` and
+       ``startup_out_high``).
+
+Review of the model, flow, production trim and datasheet
+---------------------------------------------------------
+
+The landed work was read again as a design review, with its whole ``.ci/run`` on a
+clean clone (210 CPU-minutes) and the idle bench over ten mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Over ten mismatch samples at typ the idle current reads 469.4 to 523.0 uA,
+       and sample 6 draws 523.0 uA at code 85, over the 500 uA limit. The row
+       judged only the nominal part.
+     - serious
+     - CMP_EN turns the comparator's tail and mirror off outside the search.
+     - ``idle`` (rows ``idle_current_mismatch``, 10 samples, and
+       ``idle_current_comparator_off`` and ``fine_idle_current``, 450 uA).
+   * - The sign-off took 210 CPU-minutes on a clean clone, against a budget of
+       200, before any row of the fine range.
+     - serious
+     - The shifter bench keeps its step control tight only through the first half
+       of the supply ramp, which takes a run to about 0.6 of its cost. The range
+       change and the fine-range levels share the endpoints transients, the fine
+       mid-scale search shares the transient of the standard one, and the settling
+       and idle decks got step ceilings that leave their figures as they were.
+     - The CPU time of the whole ``.ci/run`` (README, Run time).
+   * - The planted fault ``weak_output_source`` left the comment "200 uA source"
+       on the 100 um device that it plants.
+     - minor
+     - The patch rewrites the comment to what the planted device gives.
+     - ``tests/faults/weak_output_source.patch``.

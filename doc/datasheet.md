@@ -6,9 +6,11 @@ macro in IHP SG13G2. An 8-bit R-2R ladder between two reference pads and a gain-
 buffer on the 3.3 V supply drive the anode from 0.40 to 2.69 V in 8.98 mV steps. An
 on-chip successive-approximation search sets the code against a target voltage that
 the tester applies to a pad, and a production procedure turns each channel's measured
-breakdown voltage into that target. The code comes from the 1.2 V core, and nine
+breakdown voltage into that target. The code comes from the 1.2 V core, and
 current-limited level shifters with break-before-make switch drive carry it into the
-3.3 V domain.
+3.3 V domain. A fine range with half the step (RANGE high, gain 1, 0.200 to
+1.3455 V) serves SiPMs that need finer levelling, and the comparator is switched off
+outside the search (CMP_EN low).
 
 ```
  CODE[7:0], HALF (VDD)                    VREFH 1.35 V   VREFL 0.20 V
@@ -16,26 +18,43 @@ current-limited level shifters with break-before-make switch drive carry it into
  [9 level shifters] --H, HB, L (VDDH)--> [R-2R ladder, 9 sections, hv TG switches]
         ^  ^                                   | VLAD = 0.20 .. 1.35 V
         |  +-- VSW, VSWB [switch supply: rails held off until VDD and VDDH are valid]
-        | VLIM                          [Miller buffer, PMOS in, G = 2] ---+--> OUT (SiPM anode)
-        |                                      ^                           |
-        |                                      +-- TAP = OUT/2 -- [rppd divider]
+        | VLIM                          [Miller buffer, PMOS in, G = 2 or 1] --+--> OUT (SiPM anode)
+        |                                      ^ FB                         |
+        |                               [range selector] <-- TAP = OUT/2 ---+ [rppd divider]
+ RANGE --> [shifter] --FINE, FINEB-->  (TAP or OUT)  + second Miller branch |
+        |                                      | FB                         |
  TARGET pad ----------------------------> [PMOS preamp (VDDH)] -> [lv latch (VDD)] -> CMP
- clk 250 kHz, start -> [venbia_trim, SystemVerilog, VDD] -> CODE, HALF, CMP_CLK
+ CMP_EN --> [shifter] --EN, ENB--> preamp tail and mirror on or off
+ clk 250 kHz, start, range -> [venbia_trim, SystemVerilog, VDD] -> CODE, HALF, CMP_CLK, RANGE, CMP_EN
  [beta-multiplier bias with start-up, VDDH] -> buffer, preamp, shifter limiters
 ```
 
 ## Transfer
 
-The ladder gives VLAD = VREFL + (VREFH - VREFL)(2 CODE + HALF)/512, and the buffer
-doubles it:
+The ladder gives VLAD = VREFL + (VREFH - VREFL)(2 CODE + HALF)/512. In the standard
+range (RANGE low) the buffer doubles it through its divider. In the fine range (RANGE
+high) the range selector feeds OUT itself back to the buffer's inverting input, so
+OUT follows VLAD with a gain of 1:
 
-| Quantity | Value |
-|---|---|
-| OUT at code 0 | 0.400 V |
-| OUT at code 255 | 2.691 V |
-| Step (1 LSB) at OUT | 8.984 mV |
-| Step at TAP and VLAD | 4.492 mV |
-| HALF | a ninth section worth half an LSB, low in normal use |
+| Quantity | Standard range | Fine range |
+|---|---|---|
+| OUT at code 0 | 0.400 V | 0.200 V |
+| OUT at code 255 | 2.691 V | 1.3455 V |
+| Step (1 LSB) at OUT | 8.984 mV | 4.492 mV |
+| Node the comparator reads (FB) | TAP = OUT/2 | OUT |
+| TARGET for an anode voltage V_A | V_A/2 | V_A |
+| HALF | a ninth section worth half an LSB, low in normal use | the same |
+
+The divider stays on OUT in both ranges. A second Miller capacitor with its own
+nulling resistor is switched in with RANGE, so that the loop's crossover and phase
+margin in the fine range stay close to the standard range's although the feedback
+factor doubles. While the branch is out its resistor end is held at a bias level near
+the first stage's output, so switching it in moves no charge.
+
+The range selector is two hv transmission gates. The TAP gate is on whenever the
+switch supply holds or the RANGE shifter is unpowered, so the loop is closed in the
+standard range through every power-up. It makes before it breaks in both directions,
+so FB never floats during a range change.
 
 ## Ports
 
@@ -47,9 +66,11 @@ doubles it:
 | VREFH, VREFL | pad | 1.35 V, 0.20 V | ladder references, 10 Ohm source or less |
 | CODE[7:0], HALF | VDD | logic | code and the half-LSB section |
 | CMP_CLK | VDD | logic | comparator strobe, the latch evaluates while it is high |
-| CMP | VDD | logic | high when TAP is above TARGET, held between strobes |
-| TARGET | pad | 0.20 to 1.3455 V | tester target for TAP, through the pad's own resistance |
-| OUT | VDDH | 0.40 to 2.69 V | SiPM anode |
+| CMP | VDD | logic | high when FB is above TARGET, held between strobes and while CMP_EN is low |
+| TARGET | pad | 0.20 to 1.3455 V | tester target for FB, through the pad's own resistance |
+| RANGE | VDD | logic | low for the standard range (gain 2), high for the fine range (gain 1) |
+| CMP_EN | VDD | logic | comparator preamplifier on while high |
+| OUT | VDDH | 0.40 to 2.69 V, or 0.200 to 1.3455 V | SiPM anode |
 
 The trim logic `venbia_trim` sits beside the macro on VDD:
 
@@ -59,10 +80,13 @@ The trim logic `venbia_trim` sits beside the macro on VDD:
 | rst_n | in | asynchronous reset, active low |
 | start | in | a rising edge (synchronised) begins a search, and a new start restarts it |
 | cmp | in | the macro's CMP |
+| range | in | wanted range from a core register, high for the fine range |
 | code[7:0], half | out | the macro's CODE and HALF |
 | cmp_clk | out | the macro's CMP_CLK, high for the second half of each odd period |
 | busy, done | out | status, done stays high while the code is held |
 | out_of_range | out | raised with done when CMP was high at K = 0 or K ended at 511 |
+| range_out | out | the macro's RANGE, `range` as latched at the last start or restart |
+| cmp_en | out | the macro's CMP_EN, high while busy |
 
 ## Operating conditions
 
@@ -106,6 +130,19 @@ second half of the odd period and keeps the bit if CMP is low at the next rising
 edge. The last edge loads CODE = (K + 1) >> 1, saturated at 255, with HALF low, and
 raises done. The rounding costs at most half an LSB. `out_of_range` is raised with
 done when the target lies below code 0 or above code 255.
+
+The search runs the same way in both ranges, because the comparator always reads the
+fed-back node FB. `range` is latched at every start and restart. A change of `range`
+during a search restarts the search in the new range on the next clock edge, and a
+change after it clears done while the held code and RANGE stay as they were, so a
+code is never taken for the other range. A new start is needed to trim in the new
+range.
+
+CMP_EN follows busy. The preamplifier is therefore on for 6 us before the first
+strobe, and off while a code is held, when the SR latch keeps CMP. The comparator's
+tail and mirror turn off slowly, so that the 9.5 pF gates of its input pair do not
+pull charge out of FB, which in the standard range would reach OUT through the
+capacitor across the upper divider half.
 
 ## Results
 

@@ -500,7 +500,34 @@ tries all failed in the same way, each on a copy of the crossing's code-128 deck
 | 5 | no guesses for the comparator |
 | 6 | no guesses for the bias |
 
-The estimate stays on `signoff/pending` as `crossing_noise_slow_fast_passives`.
+The estimate was then obtained from a settled transient. The noise deck now powers
+each of its six cases (three codes in two ranges) up from zero in a transient (`uic`,
+supplies and references ramped over 5 us, 12 us in all, KLU), writes the final node
+voltages with `wrnodev`, and runs `.noise` on a second deck: its own file without the
+control block, with the case's code and range and those voltages as `.nodeset` lines.
+Every operating point then converges by plain Newton, at the three sign-off corners
+and at all four crossings. By then the hand-written guesses also failed at code 128 at
+the slow corner itself, after the buffer and comparator gained their fine-range and
+enable devices. Where the old guesses still converge (typ and fast) both decks give
+the same figures within 0.0001 uV. The tries on the way:
+
+- Sparse 1.3 made the transient four times slower than KLU.
+- KLU stopped at once with "out of memory" on a deck that still carried `.nodeset`
+  lines, so the transient deck carries none and only the second deck, on Sparse,
+  does.
+- Without `uic`, the transient's own operating point at zero supplies went through
+  every fallback (singular matrix at `xsup.gn`), and two cases then stopped with
+  "timestep too small" at VDDH.
+- `listing deck` gave a copy that does not parse again (".if {rfmode==0}"), so the
+  second deck is cut from the deck's own file with sed.
+- Unquoted `>` in ngspice's `shell` line is taken by ngspice's own redirection, and
+  `$case.ic` expanded to nothing; the line is quoted whole and names are written as
+  `{$name}.ic`.
+- A multi-file `source` needs `$HOME/tmp`, which an empty HOME lacks, and a sourced
+  circuit cannot be altered, so each case's second deck is one file with its code and
+  range written in.
+- A 5 us ramp with reltol 1e-3 on Sparse stopped at 1 us, and backward Euler took
+  58 s against 16 s.
 
 ## First runs of the trim and plot scripts
 
@@ -521,3 +548,110 @@ with a figure:
 
 The agreement bench also printed a code difference when a search had not finished,
 which could have met the row with no code held. It now fails the run instead.
+
+## Run time of the settling bench
+
+The settling deck ran with the 5 ns print step as its step ceiling, so every one of
+its 30 us took at least 6000 points, most of them on a quiet output. With the fine
+range the deck runs twice, which would have doubled its 9.2 CPU-minutes. A 20 ns
+ceiling took 87 s in place of about 210 s for one pass at typ, and moved the settling
+time from 0.5963 to 0.5966 us and the charge of the code-255 pulse from 8.100 to
+8.057 pC. A 10 ns ceiling took 123 s and read 0.5985 us and 8.054 pC, so the charge
+does not converge monotonically with the ceiling and both readings sit well inside
+8 pC within 5 %. The deck keeps the 20 ns ceiling.
+
+## OUT while the switch supply holds, with the bias clamped
+
+The new start-up figure reads OUT from the moment VDDH and both references are up.
+In the zero-current case the bench's clamps hold the bias at zero after the supplies
+are up, so no block carries current and OUT sits near VSS (8 mV at typ) until the
+release. No circuit can hold OUT there, so that case is not counted in the figure;
+the four supply-ramp cases are.
+
+## Run time of the shifters bench
+
+The 400 shifter runs took 73 of the 210 CPU-minutes of a clean-clone `.ci/run`. One
+run at slow, 3.0 V, took 554 time points, 185 rejected steps and 2830 Newton
+iterations. 40 % of them were spent in the supply ramp (0.1 to 0.3 us) and 43 % in the
+two edges, and only 2 % in the wait from 1.0 to 2.5 us, so moving `start` earlier
+would not have helped. Newton iterations per point hardly changed with vntol or
+reltol, so only fewer points could help.
+
+- A looser step control (trtol 40 or 100, trap or gear, or chgtol 1e-13) stopped
+  with "timestep too small" at `xbias.vbp` (once at `vbn`) between 0.14 and 0.18 us,
+  where the start-up node SU dips to -0.5 V with VDDH at 0.5 to 1.3 V.
+- On the edges, trtol 70 or 100 lengthened the delays by 0.011 to 0.013 ns; trtol 50
+  adds 1 to 8 ps, always longer.
+- Gear took more points than trap at every trtol.
+
+The deck now keeps trtol at 7 until 0.2 us, in the middle of the ramp, and runs the
+rest at trtol 50 (`stop when`, `run`, `option trtol=50`, `resume`). A run costs 0.56
+to 0.62 of what it did, with failures 0 and every delay within 0.0073 ns of the old
+deck on the same samples. A forced stop in the first phase first made `resume` start
+a fresh transient from zero at the looser tolerance, which printed failures 0. The
+deck now resumes only when the first phase reached 0.2 us, and a forced stop reports
+27 failures and 999 ns.
+
+## Loop operating point in both ranges
+
+With the RANGE and CMP_EN shifters added, the loop deck found no operating point at
+slow, at code 255 and then at code 0, in both ranges. The new shifters had no guesses,
+and the tail guesses were far off (the buffer tail guessed at 1.7 V against 2.53 V at
+code 255). Guesses for the new shifters, the selector and the new buffer nodes, with
+tails that follow the input level, converge at every corner. A guess on a node that no
+longer exists stops the deck with ".nodeset syntax error" after a warning about the
+node, so the guesses must follow every rename in the blocks.
+
+## Endpoints run with the range changes
+
+With a 50 ns step ceiling the code-255 run of the endpoints deck stopped at 4.04 us
+with "timestep too small" at vddh while the supplies rose. With a 20 ns ceiling it runs
+through at every corner.
+
+## Overshoot of the upward range change
+
+The first cut of the range change overshot by 222 mV at typ going from 1.3455 to
+2.69 V at code 255. The 200 uA class-A source slews OUT up at about 1.6 V/us, slower
+than the first stage drives the Miller capacitor, so FIRST winds down to ground, and
+OUT overshoots when it comes out of slewing. A 1/100 replica of the output NMOS now
+trips when that device carries under about 70 uA, and an inverter kicks a pull-up on
+OUT through 0.6 pF. The kick fades within about a microsecond and adds nothing at DC.
+The overshoot is now 0.57 mV at typ, 0.32 mV at slow and 1.38 mV at fast.
+
+## The planted fault against the range-change rows
+
+The plan expected the fine range without its second Miller capacitor to overshoot by
+about 26 mV below 1.3455 V after a range change, and its margin to fall near 56 deg.
+With the capacitor left out of a copy of the buffer, the fine range reads 66.96,
+69.07 and 63.74 deg of margin and 3.92, 1.96 and 8.55 mV of overshoot at typ, slow and
+fast, inside both rows (55 deg and 9 mV). Its crossover rises to 1.70 to 1.93 MHz
+against 0.94 to 1.09 MHz with the capacitor. The fault is therefore caught by a row
+that holds the fine range's crossover in the buffer's 0.8 to 1.5 MHz window, which is
+what the second capacitor is there to do.
+
+## Comparator turn-off
+
+Each try below was a whole-macro transient with the SiPM load that drops CMP_EN after
+the comparator has settled, and reads OUT's departure and the charge through the
+readout's 50 Ohm.
+
+- Cutting only the bias sink left the diode on the mirror gate. The diode pulled the
+  gate up at 10 uA into 2.4 pF, the tail collapsed within about 100 ns, and OUT jumped
+  14.2 mV with 0.23 pC in the readout (typ, standard range, code 128). The diode now
+  sits on its own node, joined to the mirror gate through a link that opens with the
+  sink.
+- A 0.3/300 um pull-up gated by EN pulled the mirror gate down by about 0.15 V through
+  its own channel charge when EN fell. The tail surged and OUT dipped 8.6 mV.
+- Switched at its VDDH end, the same long device moved the gate by 55 mV within 20 ns
+  and OUT by 3 mV, because the model hands part of a long channel's charge change to
+  the far terminal at once. Six 50 um segments brought that to 0.73 mV, but their
+  inner nodes had no DC path while on and a run stopped with "timestep too small" at
+  60.08 us, and when made always on they swung to -4 to -6.5 V while VDDH ramped at
+  slow, where two fine-range runs stopped at 5.3 us. Their stored charge also held
+  the tail about 5 % low for 10 us after turn-on.
+- The pull-up is now one 0.3/300 um device with its gate on VSS, never switched. It
+  raises the mirror gate on about 80 nA into 2 pF while the link is open, so the tail
+  fades over 10 to 20 us. It lowers the tail by about 6 % while the comparator is on.
+- After the change, mismatch sample 3 of the comparator bench stopped at a clock
+  edge (node `clock_in`). 20 fF of wire load on that node, which the real clock line
+  has, lets all 20 samples finish.
