@@ -5,8 +5,12 @@ Venbia is an IHP SG13G2 hard macro that sets the anode of one silicon photomulti
 across the array. An 8-bit R-2R ladder and a gain-2 buffer on the 3.3 V supply drive
 the anode from 0.40 to 2.69 V in 8.98 mV steps. An on-chip successive-approximation
 search trims the code against a target voltage that the tester applies to a pad. The
-code comes from the 1.2 V core, and nine current-limited level shifters with
+code comes from the 1.2 V core, and current-limited level shifters with
 break-before-make switch drive carry it into the 3.3 V domain.
+
+A second, fine range (RANGE high) sets the buffer's gain to 1, so that the anode runs
+from 0.200 to 1.3455 V in 4.49 mV steps. The comparator is switched off outside the
+search (CMP_EN low), which takes its 50 uA out of the idle current.
 
 ```
  CODE[7:0], HALF (VDD)                    VREFH 1.35 V   VREFL 0.20 V
@@ -14,11 +18,14 @@ break-before-make switch drive carry it into the 3.3 V domain.
  [9 level shifters] --H, HB, L (VDDH)--> [R-2R ladder, 9 sections, hv TG switches]
         ^  ^                                   | VLAD = 0.20 .. 1.35 V
         |  +-- VSW, VSWB [switch supply: rails held off until VDD and VDDH are valid]
-        | VLIM                          [Miller buffer, PMOS in, G = 2] ---+--> OUT (SiPM anode)
-        |                                      ^                           |
-        |                                      +-- TAP = OUT/2 -- [rppd divider]
+        | VLIM                          [Miller buffer, PMOS in, G = 2 or 1] --+--> OUT (SiPM anode)
+        |                                      ^ FB                         |
+        |                               [range selector] <-- TAP = OUT/2 ---+ [rppd divider]
+ RANGE --> [shifter] --FINE, FINEB-->  (TAP or OUT)  + second Miller branch |
+        |                                      | FB                         |
  TARGET pad ----------------------------> [PMOS preamp (VDDH)] -> [lv latch (VDD)] -> CMP
- clk 250 kHz, start -> [venbia_trim, SystemVerilog, VDD] -> CODE, HALF, CMP_CLK
+ CMP_EN --> [shifter] --EN, ENB--> preamp tail and mirror on or off
+ clk 250 kHz, start, range -> [venbia_trim, SystemVerilog, VDD] -> CODE, HALF, CMP_CLK, RANGE, CMP_EN
  [beta-multiplier bias with start-up, VDDH] -> buffer, preamp, shifter limiters
 ```
 
@@ -342,18 +349,24 @@ names another trim file.
 | VREFH, VREFL | pad | 1.35 V and 0.20 V references |
 | CODE[7:0], HALF | VDD | code and the half-LSB section, low in normal use |
 | CMP_CLK | VDD | comparator strobe, the latch evaluates while it is high |
-| CMP | VDD | high when TAP is above TARGET, held between strobes |
-| TARGET | pad | tester target, 0.20 to 1.35 V |
+| CMP | VDD | high when FB (TAP, or OUT in the fine range) is above TARGET, held between strobes |
+| TARGET | pad | tester target, 0.20 to 1.3455 V |
+| RANGE | VDD | low for the standard range (gain 2), high for the fine range (gain 1) |
+| CMP_EN | VDD | comparator on while high |
 | OUT | VDDH | SiPM anode |
 
 VDDH must be up before the references are applied. With VDDH at 0 V the reference
 pads forward-bias the wells of the transmission-gate PMOS switches.
 
-The trim logic `venbia_trim` has the ports clk (250 kHz), rst_n, start, cmp, code,
-half, cmp_clk, busy, done and out_of_range. A search takes twenty clock periods
-after the start is synchronised. It compares K = 0 first, then tries the nine bits of
-K, two periods each, and holds CODE = (K + 1) >> 1 with HALF low. `out_of_range` is
-raised with done when CMP was high at K = 0 or K ended at 511.
+The trim logic `venbia_trim` has the ports clk (250 kHz), rst_n, start, cmp, range,
+code, half, cmp_clk, busy, done, out_of_range, range_out and cmp_en. A search takes
+twenty clock periods after the start is synchronised. It compares K = 0 first, then
+tries the nine bits of K, two periods each, and holds CODE = (K + 1) >> 1 with HALF
+low. `out_of_range` is raised with done when CMP was high at K = 0 or K ended at 511.
+`range` is latched into `range_out` (the RANGE pin) at every start and restart. A
+change of `range` during a search restarts it in the new range, and a change after it
+clears done while the code and its range are held. `cmp_en` (the CMP_EN pin) follows
+busy, so the preamplifier is on 6 us before the first strobe.
 
 ## Layout of the repository
 
