@@ -80,10 +80,6 @@ module venbia_trim_tb;
 
     // One search from its start, checked against the expected result.
     task automatic search(input real value);
-        integer periods;
-        integer strobes_before;
-        real error;
-        logic low, high;
         target = value;
         begin_search();
 
@@ -91,6 +87,21 @@ module venbia_trim_tb;
         repeat (2) @(posedge clk);
         #1;
         if (!busy || done) fail("search did not begin");
+        finish_search(value);
+    endtask
+
+    // A search restarted by a range change, from its period 0.
+    task automatic changed_search(input real value);
+        target = value;
+        finish_search(value);
+    endtask
+
+    // The rest of a search from its period 0, and the checks of its result.
+    task automatic finish_search(input real value);
+        integer periods;
+        integer strobes_before;
+        real error;
+        logic low, high;
         strobes_before = strobes;
         periods = 0;
         while (!done && periods < 40) begin
@@ -119,23 +130,14 @@ module venbia_trim_tb;
         end
     endtask
 
-    // A search restarted by a range change, from its period 0.
-    task automatic changed_search(input real value);
-        integer periods;
-        real error;
-        target = value;
-        periods = 0;
-        while (!done && periods < 40) begin
-            @(posedge clk);
-            #1 periods = periods + 1;
+    // Searches for targets from first up to last in steps of step.
+    task automatic grid(input real first, input real last, input real step);
+        real value;
+        value = first;
+        while (value < last) begin
+            search(value);
+            value = value + step;
         end
-        #1;
-        searches = searches + 1;
-        if (!done) fail("no done after a range change");
-        if (periods != 20) fail($sformatf("done %0d periods after a range change", periods));
-        if (range_out !== range) fail("held range after a range change");
-        error = tap(code, 1'b0) - value;
-        if (error > 0.5 * LSB + 1e-9 || error < -0.5 * LSB - 1e-9) fail("error over half an LSB after a range change");
     endtask
 
     logic [7:0] held_code;
@@ -148,11 +150,7 @@ module venbia_trim_tb;
 
         // FINE GRID
         // A step of 0.137 K steps never lands on a tap, so no target ties.
-        value = VREFL - 12.0 * STEP;
-        while (value < VREFH + 12.0 * STEP) begin
-            search(value);
-            value = value + 0.137 * STEP;
-        end
+        grid(VREFL - 12.0 * STEP, VREFH + 12.0 * STEP, 0.137 * STEP);
 
         // RESTART IN THE MIDDLE OF A SEARCH
         target = 1.2;
@@ -177,11 +175,7 @@ module venbia_trim_tb;
         // FINE RANGE
         // The logic only latches the range, so a coarser grid suffices.
         range = 1'b1;
-        value = VREFL - 4.0 * STEP;
-        while (value < VREFH + 4.0 * STEP) begin
-            search(value);
-            value = value + 1.37 * STEP;
-        end
+        grid(VREFL - 4.0 * STEP, VREFH + 4.0 * STEP, 1.37 * STEP);
 
         // RANGE CHANGE DURING A SEARCH
         // The search restarts in the new range on the next edge and takes its
