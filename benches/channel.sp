@@ -18,19 +18,20 @@ Venbia channel, trim searches in Icarus against four targets in the standard ran
 
 * TARGETS, STARTS AND RANGE
 * Each search starts 5 us after its target is applied. The last search of each
-* range is followed by about 40 us without a search, in which CMP_EN has fallen
-* and OUT and the readout current are watched. The range changes at 450 us,
+* range is followed by about 25 us without a search, in which CMP_EN has fallen,
+* the comparator's tail fades, and OUT and the readout current are watched.
+* The range changes at 436 us,
 * after the fourth search, which clears done, and the fifth start begins a
 * fine-range search.
 Vtarget target_src 0 pwl(0 {target1} 115u {target1} 115.1u {target2} 215u {target2} 215.1u {target3}
-+ 315u {target3} 315.1u {target4} 455u {target4} 455.1u {target5} 555u {target5} 555.1u {target6})
++ 315u {target3} 315.1u {target4} 441u {target4} 441.1u {target5} 541u {target5} 541.1u {target6})
 Vstart start 0 pwl(0 0 20u 0 20.002u {vdd} 28u {vdd} 28.002u 0
 + 120u 0 120.002u {vdd} 128u {vdd} 128.002u 0
 + 220u 0 220.002u {vdd} 228u {vdd} 228.002u 0
 + 320u 0 320.002u {vdd} 328u {vdd} 328.002u 0
-+ 460u 0 460.002u {vdd} 468u {vdd} 468.002u 0
-+ 560u 0 560.002u {vdd} 568u {vdd} 568.002u 0)
-Vrange range_src 0 pwl(0 0 450u 0 450.002u {vdd})
++ 446u 0 446.002u {vdd} 454u {vdd} 454.002u 0
++ 546u 0 546.002u {vdd} 554u {vdd} 554.002u 0)
+Vrange range_src 0 pwl(0 0 436u 0 436.002u {vdd})
 Xchannel target_src start range_src out done busy out_of_range sel half cmp_en channel_rig
 
 .save v(out) v(target_src) v(done) v(busy) v(out_of_range) v(cmp_en) v(xchannel.xsipm.readout)
@@ -47,25 +48,25 @@ Xchannel target_src start range_src out done busy out_of_range sel half cmp_en c
 * read 4 us later, before the next target is applied.
 .control
 set num_threads=1
-tran 20n 695u 0 500n
+tran 20n 660u 0 500n
 let lsb = 2*4.4921875e-3
 let fine_lsb = 4.4921875e-3
 meas tran target1 find v(target_src) at=114u
 meas tran target2 find v(target_src) at=214u
 meas tran target3 find v(target_src) at=314u
 meas tran target4 find v(target_src) at=414u
-meas tran target5 find v(target_src) at=554u
-meas tran target6 find v(target_src) at=654u
+meas tran target5 find v(target_src) at=540u
+meas tran target6 find v(target_src) at=640u
 meas tran out1 find v(out) at=114u
 meas tran out2 find v(out) at=214u
 meas tran out3 find v(out) at=314u
 meas tran out4 find v(out) at=414u
-meas tran out5 find v(out) at=554u
-meas tran out6 find v(out) at=654u
+meas tran out5 find v(out) at=540u
+meas tran out6 find v(out) at=640u
 meas tran done1 find v(done) at=114u
 meas tran done4 find v(done) at=414u
-meas tran done5 find v(done) at=554u
-meas tran done6 find v(done) at=654u
+meas tran done5 find v(done) at=540u
+meas tran done6 find v(done) at=640u
 let error1 = (out1-2*target1)/lsb
 let error2 = (out2-2*target2)/lsb
 let error3 = (out3-2*target3)/lsb
@@ -107,14 +108,14 @@ let charge = integ(readout)
 let fall4 = 0
 let fall6 = 0
 meas tran fall4 when v(cmp_en)=0.6 fall=1 from=400u to=420u
-meas tran fall6 when v(cmp_en)=0.6 fall=1 from=640u to=660u
-if (fall4 gt 400e-6) and (fall6 gt 640e-6)
-  meas tran level4 avg v(out) from=446u to=448u
-  meas tran level6 avg v(out) from=692u to=694u
+meas tran fall6 when v(cmp_en)=0.6 fall=1 from=620u to=645u
+if (fall4 gt 400e-6) and (fall6 gt 620e-6)
+  meas tran level4 avg v(out) from=432u to=434u
+  meas tran level6 avg v(out) from=657u to=659u
   meas tran charge4 find charge at=$&fall4
   meas tran charge6 find charge at=$&fall6
-  let window4 = (time ge fall4) and (time le 448e-6)
-  let window6 = (time ge fall6) and (time le 694e-6)
+  let window4 = (time ge fall4) and (time le 434e-6)
+  let window6 = (time ge fall6) and (time le 659e-6)
   let departure4 = vecmax(window4*abs(v(out) - level4))/lsb
   let departure6 = vecmax(window6*abs(v(out) - level6))/fine_lsb
   let charge4_pc = 1e12*vecmax(window4*abs(charge - charge4))

@@ -18,9 +18,9 @@ Vstrobe strobe 0 0
 Xstrobe cmp_clk strobe vdd 0 sg13g2_buf_2
 
 * RANGE AND COMPARATOR ENABLE
-* RANGE is driven like a core signal. It rises at 60 us, after the standard
-* range reading, and falls again at 80 us (the code 0 run ends before that).
-Vrange range_in 0 pwl(0 0 60u 0 60.0001u {vdd} 80u {vdd} 80.0001u 0)
+* RANGE is driven like a core signal. It rises at 35 us, after the standard
+* range reading, and falls again at 55 us (the code 0 run ends before that).
+Vrange range_in 0 pwl(0 0 35u 0 35.0001u {vdd} 55u {vdd} 55.0001u 0)
 Xrange range range_in vdd 0 sg13g2_buf_2
 Vcmp_en cmp_en_src 0 0
 Rcmp_en cmp_en_src cmp_en 200
@@ -39,11 +39,11 @@ set num_threads=1
 * The 20 ns step is needed. With 50 ns the code 255 run stopped at typ with
 * "timestep too small" while the supplies rose.
 save out range
-tran 20n 80u
-meas tran low avg v(out) from=50u to=60u
+tran 20n 55u
+meas tran low avg v(out) from=25u to=35u
 let zero = 1000*(low-0.40)
 echo "zero_error_mv = $&zero"
-meas tran fine_low avg v(out) from=75u to=80u
+meas tran fine_low avg v(out) from=50u to=55u
 let fine_zero = 1000*(fine_low-0.200)
 echo "fine_zero_error_mv = $&fine_zero"
 wrdata endpoints_0.txt v(out) v(range)
@@ -53,22 +53,22 @@ destroy all
 alterparam code=255
 reset
 save out range
-tran 20n 100u
-meas tran high avg v(out) from=50u to=60u
+tran 20n 75u
+meas tran high avg v(out) from=25u to=35u
 let full = 1000*(high-2.69)
 echo "full_error_mv = $&full"
-meas tran fine_high avg v(out) from=75u to=80u
+meas tran fine_high avg v(out) from=50u to=55u
 let fine_full = 1000*(fine_high-1.3455)
 echo "fine_full_error_mv = $&fine_full"
-meas tran high_again avg v(out) from=95u to=100u
+meas tran high_again avg v(out) from=70u to=75u
 wrdata endpoints_255.txt v(out) v(range)
 
 * RANGE CHANGE
 * Each new level is the one OUT settles to, read late in its own range.
 meas tran edge_down when v(range)=0.5 rise=1
 meas tran edge_up when v(range)=0.5 fall=1
-meas tran lowest min v(out) from=60u to=80u
-meas tran highest max v(out) from=80u to=100u
+meas tran lowest min v(out) from=35u to=55u
+meas tran highest max v(out) from=55u to=75u
 let overshoot_down = 1000*(fine_high-lowest)
 let overshoot_up = 1000*(highest-high_again)
 let change_overshoot_mv = overshoot_down
@@ -79,8 +79,8 @@ echo "overshoot down $&overshoot_down mV, up $&overshoot_up mV"
 
 * Settling ends at the last sample outside 1 mV of the new level.
 let t = time
-let away_down = (abs(v(out)-fine_high) gt 1e-3)*(t gt 60u)*(t lt 80u)*t
-let away_up = (abs(v(out)-high_again) gt 1e-3)*(t gt 80u)*t
+let away_down = (abs(v(out)-fine_high) gt 1e-3)*(t gt 35e-6)*(t lt 55e-6)*t
+let away_up = (abs(v(out)-high_again) gt 1e-3)*(t gt 55e-6)*t
 let settle_down = 1e6*(vecmax(away_down)-edge_down)
 let settle_up = 1e6*(vecmax(away_up)-edge_up)
 let change_settle_us = settle_down

@@ -96,7 +96,19 @@ Xsipm out vbias fire sipm
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* One mismatch sample stopped with "timestep too small" at vddh at 6.6 us
+* while the supplies rose, and finished with trtol 1 through the ramps. The
+* count itself runs at the default trtol of 7.
+option trtol=1
+stop when time > 11u
 tran 50n 54u
+let reached = time[length(time) - 1]
+if reached ge 11u
+  delete all
+  option trtol=7
+  resume
+end
 wrdata linearity.txt v(out) v(xdut.xcore.tap)
 .endc
 .end

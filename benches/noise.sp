@@ -69,7 +69,7 @@ foreach pass 0 1
     reset
     option klu
     save v(out)
-    tran 20n 12u 0 0.5u uic
+    tran 20n 9u 0 0.5u uic
     let final = v(out)[length(v(out)) - 1]
     echo "range pass $pass, code $value, settled out {$&final} V"
     wrnodev settled_{$pass}_{$value}.ic

@@ -74,10 +74,10 @@ xsipm255 out255 bias255 fire sipm
 * without a DC path.
 .ic v(xsipm0.cathode)={24.5+overvoltage+(2-fine)*vrefl} v(xsipm128.cathode)={24.5+overvoltage+(1-fine/2)*(vrefl+vrefh)}
 + v(xsipm255.cathode)={24.5+overvoltage+(2-fine)*vrefh}
-* A 20 ns step ceiling in place of the 5 ns print step takes 40 % of the run
-* time, and moved the settling time by 0.3 ns and the charge by 0.5 % at typ
-* (doc/failures.md, Run time of the settling bench).
-.tran 5n {fire_at+window} 0 20n uic
+* A 50 ns step ceiling in place of the 5 ns print step takes a third of the
+* run time, and moved the settling time by 5 ns and the charge by 0.5 % at
+* most (doc/failures.md, Run time of the settling bench).
+.tran 5n {fire_at+window} 0 50n uic
 
 .control
 set num_threads=1

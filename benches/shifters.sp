@@ -135,18 +135,27 @@ let delay = 1
 * STEP CONTROL BY PHASE
 * Keep trtol at 7 until VDDH is past about 1.5 V. While the bias start-up
 * node SU dips below ground there, larger steps (trtol 40 or 100, trap or
-* gear) stopped the run with "timestep too small" at xbias.vbp. From then
-* on trtol 50 takes about 40 % off the run and lengthens the delays by 1 to
-* 8 ps (70 lengthened them by 11 ps). A run that stops in the first phase
-* is not resumed, because resume would start it again from zero and hide
-* the stop.
+* gear) stopped the run with "timestep too small" at xbias.vbp. Runs at
+* VDDH = 3.6 V with trtol 50 from 0.2 us or from 0.35 us still stopped there
+* (4 and 2 of 400), so trtol 15 carries the rest of the ramp and the bias
+* settling up to 1 us. From then on trtol 50 lengthens the delays by 1 to
+* 8 ps (70 lengthened them by 11 ps).
+* A run that stops in a phase is not resumed, because resume would start
+* it again from zero and hide the stop.
 stop when time > 0.2u
 run
 let reached = time[length(time) - 1]
 if reached ge 0.2u
   delete all
-  option trtol=50
+  option trtol=15
+  stop when time > 1u
   resume
+  let reached = time[length(time) - 1]
+  if reached ge 1u
+    delete all
+    option trtol=50
+    resume
+  end
 end
 
 * SEGMENTS

@@ -13,10 +13,10 @@ from tools import ladder_sweep
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 256
-CHANGE_AT = 80e-6                        # RANGE rises here, after the standard-range window
+CHANGE_AT = 40e-6                        # RANGE rises here, after the standard-range window
 # A 1 us step ceiling in place of the 50 ns print step halves the run and gives
 # the same currents to the printed digit at typ.
-WINDOWS = {"current_ua": (60e-6, 80e-6), "fine_current_ua": (140e-6, 160e-6)}
+WINDOWS = {"current_ua": (30e-6, 40e-6), "fine_current_ua": (70e-6, 80e-6)}
 FIGURE = re.compile(r"^(fine_current_ua|current_ua) = (\S+)$", re.MULTILINE)
 
 

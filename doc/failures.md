@@ -502,7 +502,7 @@ tries all failed in the same way, each on a copy of the crossing's code-128 deck
 
 The estimate was then obtained from a settled transient. The noise deck now powers
 each of its six cases (three codes in two ranges) up from zero in a transient (`uic`,
-supplies and references ramped over 5 us, 12 us in all, KLU), writes the final node
+supplies and references ramped over 5 us, 9 us in all, KLU), writes the final node
 voltages with `wrnodev`, and runs `.noise` on a second deck: its own file without the
 control block, with the case's code and range and those voltages as `.nodeset` lines.
 Every operating point then converges by plain Newton, at the three sign-off corners
@@ -557,8 +557,11 @@ range the deck runs twice, which would have doubled its 9.2 CPU-minutes. A 20 ns
 ceiling took 87 s in place of about 210 s for one pass at typ, and moved the settling
 time from 0.5963 to 0.5966 us and the charge of the code-255 pulse from 8.100 to
 8.057 pC. A 10 ns ceiling took 123 s and read 0.5985 us and 8.054 pC, so the charge
-does not converge monotonically with the ceiling and both readings sit well inside
-8 pC within 5 %. The deck keeps the 20 ns ceiling.
+does not converge monotonically with the ceiling. The first clean-clone sign-off with
+the fine range still spent 13.1 CPU-minutes in this bench, and a 50 ns ceiling took
+the slow run from 324 to 257 s, with the settling time moving from 0.6745 to
+0.6700 us, the fine one from 0.6590 to 0.6561 us and every charge by under 0.001 pC.
+The deck keeps the 50 ns ceiling.
 
 ## OUT while the switch supply holds, with the bias clamped
 
@@ -655,3 +658,24 @@ readout's 50 Ohm.
 - After the change, mismatch sample 3 of the comparator bench stopped at a clock
   edge (node `clock_in`). 20 fF of wire load on that node, which the real clock line
   has, lets all 20 samples finish.
+
+## Runs that stopped in the first clean-clone sign-off with the fine range
+
+The first `.ci/run` of the fine range on a clean clone failed on runs that stopped,
+not on a figure:
+
+- Four of the 400 shifter runs at VDDH = 3.6 V (samples 11, 83, 138 and 159) stopped
+  with "timestep too small" at `xbias.vbp` at 0.218 us, just after the deck had raised
+  trtol from 7 to 50 at 0.2 us while VDDH was still rising. With trtol 15 from 0.2 to
+  0.35 us all four finished, but a run of all 400 then stopped in samples 38 and 125
+  at 0.416 us, again at `xbias.vbp`, once trtol was 50. With trtol 15 up to 1 us both
+  finish (1.922 and 1.888 ns), at about 7 % more run time than with 0.35 us.
+- Linearity sample 5 stopped with "timestep too small" at vddh at 6.6 us, in the
+  supply ramp. With trtol 1 until 11 us and 7 from then on it finishes.
+
+That run also took 208.8 CPU-minutes (12412 s user and 116 s system), over the 200
+of the budget.
+
+A trtol of 30 in the 1 ms cases of the start-up bench took the typ run's two slowest
+cases from 124 to 77 s with the same figures, but the slow run then stopped with
+"timestep too small" at vddh at 1.37 ms, so the start-up bench keeps trtol 7.
