@@ -146,6 +146,8 @@ capacitor across the upper divider half.
 
 ## Results
 
+The table below is from the sign-off of 166b52f, before the fine range and the comparator enable were added. The figures of the present design in both ranges, from the clean-clone sign-off of 29ef931, are in the README (Results).
+
 Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of
 commit 166b52f (2026-12-24, 03:42 to 04:09), which ended SIGNOFF PASS on both configurations with every
 planted fault caught, unless a note names another run. The netlist column says what
