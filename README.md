@@ -125,6 +125,14 @@ that drops CMP_EN also loads the rounded code, half an LSB from the last trial. 
 comparator's own turn-off moves OUT by 1.8 mV at most (fast, standard range, code 0)
 in the comparator's block runs.
 
+Some printed figures are checks of a bench itself and no row holds them: the loop's
+crossover and low-frequency gain in each range (the crossover of the fine range is
+held), the comparator's current while on, and the worst code of the idle bench. The
+comparator's off current (0.003 uA at most), wake-up time (3.02 us at most) and hold
+check (0 failures) over its 20 samples at typ in the run above are held by the rows
+`comparator_off_current`, `comparator_wake` and `comparator_hold`, which were added
+after that run from the same bench and were not yet run by a whole `.ci/run`.
+
 The same tables, with the plots, the power-up rules and the trim procedure, are in
 doc/datasheet.md.
 
