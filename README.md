@@ -130,8 +130,9 @@ crossover and low-frequency gain in each range (the crossover of the fine range 
 held), the comparator's current while on, and the worst code of the idle bench. The
 comparator's off current (0.003 uA at most), wake-up time (3.02 us at most) and hold
 check (0 failures) over its 20 samples at typ in the run above are held by the rows
-`comparator_off_current`, `comparator_wake` and `comparator_hold`, which were added
-after that run from the same bench and were not yet run by a whole `.ci/run`.
+`comparator_off_current`, `comparator_wake` and `comparator_hold`. They were added
+after that run and met by `signoff sim signoff/venbia.toml comparator --corner typ`
+(2026-12-24, 10:22), not yet by a whole `.ci/run`.
 
 The same tables, with the plots, the power-up rules and the trim procedure, are in
 doc/datasheet.md.
