@@ -91,23 +91,38 @@ Vfire fire 0 0
 Xsipm out vbias fire sipm
 
 .save v(out) v(xdut.xcore.tap)
+.tran 50n 54u
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* One mismatch sample stopped with "timestep too small" at vddh at 6.6 us
-* while the supplies rose, and finished with trtol 1 through the ramps. The
-* count itself runs at the default trtol of 7.
-option trtol=1
-stop when time > 11u
-tran 50n 54u
+* STEP CONTROL BY PHASE
+* While VDDH rises from 0.6 to 1.2 V the start-up node SU dips to -0.28 V and
+* the bias starts (VBN passes 0.1 V at 6.79 to 6.80 us in samples 1 to 10).
+* At trtol 7 sample 5 stopped there with "timestep too small" at vddh at
+* 6.6 us, so trtol is 1 from VDDH = 0.53 V to 1.52 V (5.8 to 7.3 us) and 7
+* before and after.
+* The phases resume the deck's own .tran, started with run. A tran command
+* keeps the options that it started with through every resume, and in that
+* form the whole count ran at the trtol of the first phase.
+* A run that stops in a phase is not resumed, because resume would start it
+* again from zero.
+stop when time > 5.8u
+run
 let reached = time[length(time) - 1]
-if reached ge 11u
+if reached ge 5.8u
   delete all
-  option trtol=7
+  option trtol=1
+  stop when time > 7.3u
   resume
+  let reached = time[length(time) - 1]
+  if reached ge 7.3u
+    delete all
+    option trtol=7
+    resume
+  end
 end
 wrdata linearity.txt v(out) v(xdut.xcore.tap)
 .endc
