@@ -104,9 +104,8 @@ set wr_vecnames
 * At trtol 7 sample 5 stopped there with "timestep too small" at vddh at
 * 6.6 us, so trtol is 1 from VDDH = 0.53 V to 1.52 V (5.8 to 7.3 us) and 7
 * before and after.
-* The phases resume the deck's own .tran, started with run. A tran command
-* keeps the options that it started with through every resume, and in that
-* form the whole count ran at the trtol of the first phase.
+* The phases resume the deck's own .tran, started with run, because a tran
+* command keeps the options that it started with through every resume.
 * A run that stops in a phase is not resumed, because resume would start it
 * again from zero.
 stop when time > 5.8u
