@@ -48,7 +48,24 @@ Xchannel target_src start range_src out done busy out_of_range sel half cmp_en c
 * read 4 us later, before the next target is applied.
 .control
 set num_threads=1
+
+* STEP CONTROL BY PHASE
+* ngspice lowers trtol from 7 to 1 in a deck that holds XSPICE devices. The
+* supply ramp and the reset keep trtol 1 up to the first start at 20 us,
+* because a linearity sample stopped in the same ramp with trtol 7. The
+* searches then run with xtrtol 20, which overrides that value. At typ this
+* took the channel run from 693 to 310 CPU-s, with every error and departure
+* within 3e-6 LSB and every charge within 0.0004 pC.
+* A run that stops in the first phase is not resumed, because resume would
+* start it again from zero and hide the stop.
+stop when time > 20u
 tran 20n 660u 0 500n
+let reached = time[length(time) - 1]
+if reached ge 20u
+  delete all
+  set xtrtol=20
+  resume
+end
 let lsb = 2*4.4921875e-3
 let fine_lsb = 4.4921875e-3
 meas tran target1 find v(target_src) at=114u

@@ -32,7 +32,20 @@ Xchannel target_src start range_src out done busy out_of_range sel half cmp_en c
 * The search starts at 20 us and ends about 90 us later.
 .control
 set num_threads=1
+
+* STEP CONTROL BY PHASE
+* As in the channel bench: trtol 1, which ngspice sets for a deck with XSPICE
+* devices, through the supply ramp and the reset, and xtrtol 20 from the first
+* start at 20 us. A run that stops in the first phase is not resumed, because
+* resume would start it again from zero and hide the stop.
+stop when time > 20u
 tran 20n 116u 0 500n
+let reached = time[length(time) - 1]
+if reached ge 20u
+  delete all
+  set xtrtol=20
+  resume
+end
 let lsb = 2*4.4921875e-3
 meas tran target find v(target_src) at=114u
 meas tran final find v(out) at=114u

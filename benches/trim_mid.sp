@@ -42,7 +42,20 @@ Chold held 0 10p
 
 .control
 set num_threads=1
+
+* STEP CONTROL BY PHASE
+* As in the channel bench: trtol 1, which ngspice sets for a deck with XSPICE
+* devices, through the supply ramp and the reset, and xtrtol 20 from the first
+* start at 20 us. A run that stops in the first phase is not resumed, because
+* resume would start it again from zero and hide the stop.
+stop when time > 20u
 tran 20n 316u 0 500n
+let reached = time[length(time) - 1]
+if reached ge 20u
+  delete all
+  set xtrtol=20
+  resume
+end
 let lsb = 2*4.4921875e-3
 let fine_lsb = 4.4921875e-3
 meas tran tap255 find v(held) at=114u

@@ -35,6 +35,8 @@ RESET = "pwl(0 0 14u 0 14.01u {vdd})"
 START = "pulse(0 {vdd} 20u 2n 2n 8u 200u)"
 READ_AT = 114e-6
 STOP = 116e-6
+SEARCH_FROM = 20e-6                    # s, end of the supply ramp and the reset, at trtol 1
+SEARCH_TRTOL = 20                      # xtrtol of the macro search from SEARCH_FROM
 
 
 class InputError(ValueError):
@@ -160,13 +162,29 @@ def read_outcome(log, vdd, label):
 
 
 # DECKS
-def control(record):
-    """The search's transient, its record and the measures read at READ_AT."""
-    # The record goes first, because a measure named like a node would replace its vector.
+def control(record, search_trtol=None):
+    """The search's transient, its record and the measures read at READ_AT.
+
+    With search_trtol, the transient stops at SEARCH_FROM and resumes with that
+    xtrtol, as in the channel bench. It is not resumed if it stopped earlier,
+    because resume would start it again from zero.
+    """
     lines = [".control",
-             "set num_threads=1",
-             f"tran 20n {STOP:g} 0 500n",
-             f"wrdata {record} v(out) v(target) v(done)"]
+             "set num_threads=1"]
+    if search_trtol is None:
+        lines += [f"tran 20n {STOP:g} 0 500n"]
+    else:
+        lines += [f"stop when time > {SEARCH_FROM:g}",
+                  f"tran 20n {STOP:g} 0 500n",
+                  "let reached = time[length(time) - 1]",
+                  f"if reached ge {SEARCH_FROM:g}",
+                  "  delete all",
+                  f"  set xtrtol={search_trtol}",
+                  "  resume",
+                  "end"]
+
+    # The record goes first, because a measure named like a node would replace its vector.
+    lines += [f"wrdata {record} v(out) v(target) v(done)"]
     lines += [f"meas tran code{bit}_v find v(c{bit}) at={READ_AT:g}" for bit in range(8)]
     lines += [f"meas tran {name}_v find v({name}) at={READ_AT:g}" for name in ("done", "out_of_range", "out")]
     return lines + [".endc", ".end", ""]
@@ -255,10 +273,11 @@ def macro_deck(header, netlist, logic, vdd, target, record):
              "* LOAD",
              *channel_fit.SIPM_LOAD,
              "",
-             "* Trapezoidal integration with a 500 ns step ceiling, as in the channel bench.",
+             "* Trapezoidal integration with a 500 ns step ceiling, and trtol 1 through the",
+             "* supply ramp and the reset, then xtrtol 20, as in the channel bench.",
              ".option method=trap",
              "",
-             *control(record)]
+             *control(record, SEARCH_TRTOL)]
     return "\n".join(lines)
 
 
