@@ -53,9 +53,10 @@ set num_threads=1
 * ngspice lowers trtol from 7 to 1 in a deck that holds XSPICE devices. The
 * supply ramp and the reset keep trtol 1 up to the first start at 20 us,
 * because a linearity sample stopped in the same ramp with trtol 7. The
-* searches then run with xtrtol 20, which overrides that value. At typ this
-* took the channel run from 693 to 310 CPU-s, with every error and departure
-* within 3e-6 LSB and every charge within 0.0004 pC.
+* searches then run with xtrtol 20, which overrides that value. This took the
+* runs at typ, slow and fast from 693, 688 and 641 CPU-s to 314, 371 and
+* 300, with every error and departure within 5e-5 LSB and every charge within
+* 0.0005 pC.
 * A run that stops in the first phase is not resumed, because resume would
 * start it again from zero and hide the stop.
 stop when time > 20u
