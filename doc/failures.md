@@ -679,3 +679,89 @@ of the budget.
 A trtol of 30 in the 1 ms cases of the start-up bench took the typ run's two slowest
 cases from 124 to 77 s with the same figures, but the slow run then stopped with
 "timestep too small" at vddh at 1.37 ms, so the start-up bench keeps trtol 7.
+
+## Options of a resumed tran command
+
+The linearity deck set `option trtol=7` between the `stop`/`resume` phases of a `tran`
+command, and the whole count still ran at the trtol 1 of the supply ramp. A `tran`
+command takes its own copy of the options when it starts, and `resume` keeps that
+copy. In sample 1, resuming at trtol 1 or at 7 gave the same 1351 time points to 20 us,
+and the count took 6265 points after a trtol 1 first phase against 3581 after a
+trtol 7 one. A run therefore cost about 90 CPU-s in place of about 55. The deck now
+holds its own `.tran` and starts it with `run`, as the shifters bench does, and an
+option set between phases then reaches the resumed run.
+
+The stop that trtol 1 had been set for was located at the same time. At trtol 7,
+sample 5 stopped at 6.619 us (VDDH 1.068 V) while SU climbed back through +0.15 V, just
+before the bias starts. In samples 1 to 10 SU bottoms out at -0.27 to -0.28 V at
+6.32 us, and VBN passes 0.1 V at 6.79 to 6.80 us. trtol 1 from 5.8 to 7.3 us (VDDH
+0.53 to 1.52 V) and 7 elsewhere carried samples 1 to 40 through, and the supply ramp
+of seeds 41 to 58. Sample 5 also finished at trtol 7 throughout when its run was only
+stopped and resumed at 5.8 and 7.3 us, so one sample that finishes says little, and
+the window was judged on 40. Every figure of samples 1 to 20 agrees with the old deck
+within 1.2e-5 LSB, and the divider ratio within 8.5e-9 (`signoff sim
+signoff/venbia.toml linearity --corner typ --samples 20`, 2026-12-24 16:46 to 16:57,
+21.2 CPU-minutes on the loaded machine against 29.9 in the last sign-off).
+
+The 1 ms cases of the start-up bench spend their points in three bursts: VDDH passing
+0.33 to 0.66 V (about 1140 points), the bias start at VDDH 1.0 to 1.3 V (about 1650)
+and the switch-supply release (2100 to 4200), besides about 1000 points a case at the
+2 us ceiling. Only a looser trtol inside those bursts could save time there, and one
+of them is the bias start, where trtol 30 stopped the slow run, so that bench is
+unchanged.
+
+## Shifters bench beyond the sign-off's seeds
+
+The shifters deck stops with "timestep too small" at `xbias.vbp` at 0.2187 us for
+seed 234 at VDDH = 3.6 V, one of seeds 201 to 260 (2026-12-24 16:55 to 17:01). Its
+steps had grown to 4.4 ns at trtol 15 just before the shifters' gate nodes gl and nl
+flip near VDDH = 2.1 V. No step control that was tried both finishes every draw and
+costs less:
+
+- trtol 7 until VDDH passes 2.5 V, then 15: seed 234 finished, and seed 239 stopped at
+  0.4297 us after a 21.6 ns step, as VSW reached 1.39 V.
+- trtol 7 up to 1 us: seeds 201 to 260 all finished with 13 % more Newton iterations
+  and delays within 0.01 ps, but sign-off samples 177 and 196 at 3.6 V then stopped
+  at `xbias.vbp` (0.2180 and 0.4248 us) (`signoff sim ... shifters --corner slow
+  --samples 200 --at vddh=3.0,3.6`, 17:16 to 17:56).
+- trtol 50 with xmu 0.3 from 0.2 to 1 us: 17 % fewer iterations, and 5 of 91 runs
+  stopped. trtol 30 or 100 with xmu 0.3 stopped 1 or 2 of 10, and xmu 0.3 over the
+  whole run moved the delays by -35 to -38 ps.
+- abstol 1e-9: 18 % fewer iterations, and 4 of 78 runs stopped. itl4 5 or 20 gave the
+  same runs, so every rejected step is a truncation rejection. First-order
+  integration took 2.1 to 4.2 times the iterations.
+
+Every stop is at `xbias.vbp` (once `vbn`), right after a grown step meets a fast
+event: the gl flips near VDDH = 2.1 V or the switch rails rising at 0.39 to 0.49 us.
+The deck is unchanged. In one run, 30 % of the iterations go to the two edges, 50 %
+to the power-up from 0.1 to 1 us and 2 % to the wait before the edges, and the netlist
+expansion takes about 1.2 s, 60 % of it for the eleven shifters. About 50 fF from SU
+to VDDH (cap_cmim 6 by 6 um) took the dip away, and with trtol 50 from 0.2 us 159 of 160 runs
+at 3.6 V then finished, sample 128 stopping at 0.413 us, again at `xbias.vbp`; the bias
+is unchanged. A bias whose power-up the solver can follow with larger steps is the
+lever left, and it stays open on `signoff/pending`.
+
+## Truncation tolerance under XSPICE
+
+ngspice lowers trtol from 7 to 1 in any deck that holds XSPICE devices ("Reducing
+trtol to 1 for xspice 'A' devices" in the log), so every trim search ran at a seventh
+of the usual truncation tolerance. trim_high sample 1 at typ took 130 CPU-s, 6739
+accepted and 2138 rejected time points, and 5588 of its points fell in the search,
+most of them in the few ns after the clock edges. `set xtrtol=7` from zero took that
+run to 88 CPU-s with the same figure. The decks now keep trtol 1 through the supply
+ramp and the reset, where a linearity sample once stopped at trtol 7, stop at the
+first start at 20 us, and resume with `set xtrtol=20`, which `resume` reads again
+("Override trtol to 20"). A run that stops before 20 us is not resumed.
+
+On the same runs (each bench old and new, -j 1, 2026-12-24 16:12 to 17:41) the group
+went from 5320 to 2897 CPU-s: channel at typ, slow and fast from 696, 690 and 644 to
+315, 372 and 302, trim_mid from 1757 to 857, trim_high from 672 to 328, and
+trim_agreement from 860 to 723, whose channel-fit decks are unchanged. Every error
+and departure stayed within 1.6e-4 LSB, the trim_high, fine-range and agreement
+figures were identical, and every end-of-search charge moved by under 0.0005 pC.
+xtrtol 50 saved little more (287 CPU-s for the typ channel run) and was not kept.
+
+A `d_osc` clock straight into `d_cosim` would remove the clock source's breakpoints,
+which still cost about 19 points a quiet half-period, but it stopped at 129 us with
+"time reversal ... in Icarus Shim VPI": events reach Icarus ahead of an analog step,
+and a rejected step then takes time backwards. The clock stays an analog pulse.
