@@ -235,7 +235,7 @@ def deck_sources(name):
         else:
             low, high, delay, rise, fall, width, period = numbers
             bits[int(bit)] = lambda time, n=numbers: high if time >= n[2] and (time - n[2]) % n[6] < n[3] + n[5] else low
-    return params, bits, float(re.search(r"(?m)^tran \S+ ([\d.]+)u", text)[1]) * 1e-6
+    return params, bits, float(re.search(r"(?m)^\.?tran \S+ ([\d.]+)u", text)[1]) * 1e-6
 
 
 def post_arguments(bench):
