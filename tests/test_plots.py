@@ -220,6 +220,15 @@ def test_printed_figures():
     assert plots.printed(log, "leave0") == [2.058907e-05, 2.058911e-05]
 
 
+def test_first_pass_of_a_two_pass_deck(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("fired = 2.0e-05\nfine_settle_us = 0.6\nfired = 2.1e-05\n")
+    assert plots.printed_first_pass(log, "fired") == pytest.approx(2.0e-05)
+    log.write_text("fired = 2.0e-05\nfired = 2.1e-05\nfired = 2.2e-05\n")
+    with pytest.raises(ValueError):
+        plots.printed_first_pass(log, "fired")
+
+
 @pytest.mark.parametrize("name", ["leave0", "fired", "final128"])
 def test_repeated_garbled_or_missing_figure_fails(name):
     with pytest.raises(ValueError):

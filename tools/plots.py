@@ -90,6 +90,14 @@ def printed_once(path, name):
     return values[0]
 
 
+def printed_first_pass(path, name):
+    """A figure of the standard range, which a two-pass deck prints before the fine range's."""
+    values = printed(path, name)
+    if len(values) not in (1, 2):
+        raise ValueError(f"{path}: {name} printed {len(values)} times")
+    return values[0]
+
+
 def agree(label, computed, expected, tolerance):
     """A figure that this script measures must match the one that the run printed."""
     if not abs(computed - expected) <= tolerance:
@@ -295,13 +303,13 @@ def settling_corner(folder):
     """OUT less its settled level at each code, and the settling time, checked against the run's printed figures."""
     time, outs = read_wrdata(folder / "settling.txt", len(SETTLING_CODES))
     log = folder / "run.log"
-    fired = printed_once(log, "fired")
+    fired = printed_first_pass(log, "fired")
     traces, times = {}, {}
     for code, out in zip(SETTLING_CODES, outs):
         level = time_average(time, out, *SETTLED_WINDOW)
-        agree(f"{folder.name} settled level at code {code}", level, printed_once(log, f"final{code}"), 1e-6)
+        agree(f"{folder.name} settled level at code {code}", level, printed_first_pass(log, f"final{code}"), 1e-6)
         leave = last_crossing(time[time > fired], out[time > fired], level, BAND)
-        agree(f"{folder.name} last band crossing at code {code}", leave, printed_once(log, f"leave{code}"), 1e-9)
+        agree(f"{folder.name} last band crossing at code {code}", leave, printed_first_pass(log, f"leave{code}"), 1e-9)
         traces[code] = out - level
         times[code] = leave - fired
     agree(f"{folder.name} settling time", max(times.values()) / 1e-6, printed_once(log, "settle_us"), 1e-3)

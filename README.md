@@ -32,7 +32,7 @@ search (CMP_EN low), which takes its 50 uA out of the idle current.
 ## Results
 
 Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of
-commit 29ef931 (2026-12-24, 09:15 to 09:46), which ended SIGNOFF PASS on both configurations with every
+commit 4d7792b (2026-12-24, 18:18 to 18:46), which ended SIGNOFF PASS on both configurations with every
 planted fault caught, unless a note names another run. The netlist column says what
 was simulated: the macro's schematic with estimated wire loads and the ladder's
 extracted layout (capacitance only), the ladder alone as extracted, the Verilog-A
@@ -83,7 +83,7 @@ The fine range (RANGE high), the range change and the comparator enable:
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Fine range, OUT at code 0 less 0.200 V | within 10 mV | 0.09 mV | 0.05 mV | 0.15 mV | schematic, extracted ladder | met |
-| Fine range, OUT at code 255 less 1.3455 V | within 10 mV | -0.20 mV | -0.21 mV | -0.21 mV | schematic, extracted ladder | met |
+| Fine range, OUT at code 255 less 1.3455 V | within 10 mV | -0.21 mV | -0.21 mV | -0.21 mV | schematic, extracted ladder | met |
 | Fine range, phase margin, codes 0 and 255 | 55 deg | 78.4 deg | 79.8 deg | 76.1 deg | schematic, extracted ladder | met |
 | Fine range, highest crossover | 1.5 MHz | 1.12 MHz | 0.98 MHz | 1.32 MHz | schematic, extracted ladder | met |
 | Fine range, lowest crossover | 0.8 MHz | 1.03 MHz | 0.94 MHz | 1.09 MHz | schematic, extracted ladder | met |
@@ -117,8 +117,8 @@ CMP_EN low as the logic holds it while idle. (6) Icarus, no analog corner. (7) T
 stock OpenROAD flow (`make flow`), timed by OpenSTA on the routed layout with its
 extracted parasitics, setup with the slow Liberty (1.08 V, 125 C) and hold with the
 fast one (1.32 V, -40 C). The 5 % derate is in `flow/constraint.sdc`, and recovery and
-removal are included. The ladder rows come from `signoff/ladder.toml` in the run of
-166b52f; the ladder did not change since.
+removal are included. The two carry rows of the ladder alone come from `signoff/ladder.toml`
+in the same run.
 
 The end-of-search departure and charge are almost all the last code step: the edge
 that drops CMP_EN also loads the rounded code, half an LSB from the last trial. The
@@ -128,44 +128,55 @@ in the comparator's block runs.
 Some printed figures are checks of a bench itself and no row holds them: the loop's
 crossover and low-frequency gain in each range (the crossover of the fine range is
 held), the comparator's current while on, and the worst code of the idle bench. The
-comparator's off current (0.003 uA at most), wake-up time (3.02 us at most) and hold
+comparator's off current (0.0031 uA at most), wake-up time (2.84 to 3.02 us) and hold
 check (0 failures) over its 20 samples at typ in the run above are held by the rows
-`comparator_off_current`, `comparator_wake` and `comparator_hold`. They were added
-after that run and met by `signoff sim signoff/venbia.toml comparator --corner typ`
-(2026-12-24, 10:22), not yet by a whole `.ci/run`.
+`comparator_off_current`, `comparator_wake` and `comparator_hold`.
 
 The same tables, with the plots, the power-up rules and the trim procedure, are in
 doc/datasheet.md.
 
 ## Run time
 
-The whole `.ci/run` of that clone took 213.4 (12688.5 s user and 113.3 s system) CPU-minutes (from `/usr/bin/time`) and
-30.1 minutes on 8 cores. The budget is 200 CPU-minutes. Its sign-off runs, each on
-one thread on the loaded 8-core machine, add up as below (minutes from the time
-stamps of each run's deck and log):
+The whole `.ci/run` of that clone took 196.8 CPU-minutes (11692.4 s user and 112.7 s
+system, from `/usr/bin/time`) and 27.7 minutes on 8 cores, against the budget of 200.
+One run varies by about 15 % with the machine's load (the shifters bench alone took
+53.7 minutes in the run of 29ef931 and 61.5 in this one on the same deck), so the
+budget holds with little room. Its sign-off runs, each on one thread on the loaded
+8-core machine, add up as below (minutes from the time stamps of each run's deck and
+log):
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| shifters | 400 | 53.7 | 0.2 |
-| linearity | 20 | 29.9 | 1.6 |
-| channel | 3 | 27.3 | 9.6 |
-| trim_mid | 5 | 22.0 | 4.5 |
-| startup | 3 | 12.5 | 5.2 |
-| trim_agreement | 2 | 9.6 | 4.8 |
-| settling | 3 | 9.6 | 4.1 |
-| trim_high | 5 | 8.7 | 1.8 |
-| ladder_dnl | 60 | 6.0 | 0.1 |
-| comparator | 20 | 5.6 | 0.3 |
-| model | 3 | 5.5 | 1.9 |
-| switch_supply | 23 | 5.3 | 0.3 |
+| shifters | 400 | 61.5 | 0.3 |
+| linearity | 20 | 20.8 | 1.2 |
+| channel | 3 | 14.6 | 5.0 |
+| startup | 3 | 13.5 | 5.5 |
+| trim_mid | 5 | 11.9 | 2.5 |
+| settling | 3 | 10.3 | 4.5 |
+| trim_agreement | 2 | 9.0 | 4.6 |
+| comparator | 20 | 7.4 | 0.4 |
+| ladder_dnl | 60 | 6.9 | 0.1 |
+| switch_supply | 23 | 6.4 | 0.3 |
+| model | 3 | 6.3 | 2.2 |
+| endpoints | 3 | 5.7 | 2.2 |
+| trim_high | 5 | 5.3 | 1.1 |
+| noise | 3 | 5.2 | 2.1 |
 | idle | 11 | 5.0 | 0.5 |
-| noise | 3 | 4.6 | 1.9 |
-| endpoints | 3 | 4.5 | 1.6 |
-| flow | 1 | 1.6 | 1.6 |
-| model_transfer | 3 | 0.5 | 0.2 |
-| loop | 3 | 0.4 | 0.1 |
+| flow | 1 | 1.8 | 1.8 |
+| loop | 3 | 0.6 | 0.2 |
+| model_transfer | 3 | 0.6 | 0.2 |
 | logic | 1 | 0.0 | 0.0 |
 
+Against the run of 29ef931, the linearity count now runs at trtol 7 with trtol 1 only
+while the bias starts (29.9 to 20.8 minutes), and the trim searches resume with
+xtrtol 20 after the supply ramp and the reset, since ngspice lowers trtol to 1 in any
+deck with XSPICE devices (channel, trim_mid, trim_high and trim_agreement together
+67.6 to 40.8 minutes). Every figure of those benches is unchanged within 1.6e-4 LSB
+and 0.0005 pC (doc/failures.md, Options of a resumed tran command, and Truncation
+tolerance under XSPICE). No step control of the shifters deck that was tried both
+finishes every mismatch draw and costs less, and the deck stops on seed 234 at
+VDDH = 3.6 V, outside the 200 seeds of its rows (`shifters_any_draw` on
+`signoff/pending`).
 
 Level shifters at slow and -40 C, 200 mismatch samples at each end of VDDH
 (`make mc-shifter SEEDS=200 VDD=...`, schematic shifters with the extracted ladder,
@@ -293,8 +304,11 @@ every channel passed:
 
 The `trim_agreement` bench of the sign-off trims channels 1 and 2 on the transistor
 macro too, with the same mismatch sample and target, and finds the same codes (109 and
-192, row `trim_model_code`). On the macro OUT ends -0.41 and -0.36 LSB from V_A, on
-the model -0.41 and -0.36 LSB.
+193 in the sign-off run of 4d7792b, row `trim_model_code`). On the macro OUT ends
+-0.32 and +0.29 LSB from V_A, on the model -0.37 and +0.24 LSB. Channel 2's code there
+differs from the 192 of the table above, which comes from the older run of `make
+trim`; the macro has gained the fine range and the comparator enable since, and `make
+trim` was not run again.
 
 ## Model
 

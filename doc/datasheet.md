@@ -146,71 +146,106 @@ capacitor across the upper divider half.
 
 ## Results
 
-The table below is from the sign-off of 166b52f, before the fine range and the comparator enable were added. The figures of the present design in both ranges, from the clean-clone sign-off of 29ef931, are in the README (Results).
-
 Every figure below comes from the sign-off run inside `.ci/run` on a clean clone of
-commit 166b52f (2026-12-24, 03:42 to 04:09), which ended SIGNOFF PASS on both configurations with every
+commit 4d7792b (2026-12-24, 18:18 to 18:46), which ended SIGNOFF PASS on both configurations with every
 planted fault caught, unless a note names another run. The netlist column says what
 was simulated: the macro's schematic with estimated wire loads and the ladder's
 extracted layout (capacitance only), the ladder alone as extracted, the Verilog-A
-model fitted at the same corner, or the logic.
+model fitted at the same corner, or the logic. The standard range (RANGE low) comes
+first.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Zero error, code 0 | within 20 mV | 0.12 mV | 0.07 mV | 0.16 mV | schematic, extracted ladder | met |
-| Full-scale error, code 255 | within 20 mV | 0.43 mV | 0.45 mV | 0.40 mV | schematic, extracted ladder | met |
-| DNL, 20 mismatch samples (4) | 0.5 LSB (stretch 0.25) | 0.050 to 0.202 LSB | | | schematic, extracted ladder | met |
-| Smallest step, 20 samples (4) | above 0 | 0.798 to 0.950 LSB | | | schematic, extracted ladder | met |
-| Divider ratio, 20 samples (4, project row) | 2 within 0.06 % | 1.99930 to 2.00040 | | | schematic, extracted ladder | met |
+| Zero error, code 0 | within 20 mV | 0.12 mV | 0.05 mV | 0.17 mV | schematic, extracted ladder | met |
+| Full-scale error, code 255 | within 20 mV | 0.44 mV | 0.41 mV | 0.40 mV | schematic, extracted ladder | met |
+| DNL, 20 mismatch samples (4) | 0.5 LSB (stretch 0.25) | 0.046 to 0.178 LSB |  |  | schematic, extracted ladder | met |
+| Smallest step, 20 samples (4) | above 0 | 0.822 to 0.954 LSB |  |  | schematic, extracted ladder | met |
+| Divider ratio, 20 samples (4, project row) | 2 within 0.06 % | 1.99936 to 2.00076 |  |  | schematic, extracted ladder | met |
 | Ladder alone, DNL of all 256 codes, 20 samples (project row) | 0.5 LSB | 0.046 to 0.207 LSB | 0.042 to 0.201 LSB | 0.052 to 0.217 LSB | extracted ladder | met |
 | Ladder alone, smallest step of all 256 codes, 20 samples (project row) | above 0 | 0.793 to 0.955 LSB | 0.799 to 0.958 LSB | 0.783 to 0.948 LSB | extracted ladder | met |
 | 256-code transfer, ladder sweep through the fitted buffer, DNL (project row) | 0.5 LSB | 0.092 LSB | 0.086 LSB | 0.102 LSB | model | met |
 | Same, smallest step (project row) | above 0 | 0.908 LSB | 0.914 LSB | 0.898 LSB | model | met |
-| Shifter failures, 200 samples (5) | 0 | | 0 at 3.0 V and at 3.6 V | | schematic, extracted ladder | met |
-| Shifter delay, 200 samples (5) | 5 ns | | 1.92 to 2.00 ns (3.0 V), 1.83 to 1.90 ns (3.6 V) | | schematic, extracted ladder | met |
-| Settling after the 8 pC pulse | 2 us (1 us stretch) | 0.60 us | 0.68 us | 0.53 us | schematic, extracted ladder | met |
-| Charge of the pulse, three codes (project row) | 8 pC within 5 % | 8.05 to 8.10 pC | 8.05 to 8.10 pC | 8.06 to 8.10 pC | schematic, extracted ladder | met |
-| Buffer phase margin (1) | 55 deg | 78.2 deg | 79.8 deg | 75.5 deg | schematic, extracted ladder | met |
-| Bias start-up (2) | 10 us | 0.08 us | 0.11 us | 0.06 us | schematic, extracted ladder | met |
-| Peak reference-pad current at power-up (2, project row) | 100 uA | 25 uA | 23 uA | 26 uA | schematic, extracted ladder | met |
-| OUT error at the end of each start-up case (2, project row) | 1 LSB | 0.036 LSB | 0.054 LSB | 0.029 LSB | schematic, extracted ladder | met |
+| Shifter failures, 200 samples at 3.0 and 3.6 V (5) | 0 |  | 0 to 0 |  | schematic, extracted ladder | met |
+| Shifter delay, 200 samples at 3.0 and 3.6 V (5) | 5 ns |  | 1.83 to 2.04 ns |  | schematic, extracted ladder | met |
+| Settling after the 8 pC pulse | 2 us (1 us stretch) | 0.59 us | 0.67 us | 0.51 us | schematic, extracted ladder | met |
+| Charge of the pulse, three codes (project row) | 8 pC within 5 % | 8.01 to 8.06 pC | 8.00 to 8.04 pC | 8.01 to 8.05 pC | schematic, extracted ladder | met |
+| Buffer phase margin (1) | 55 deg | 77.8 deg | 79.4 deg | 75.0 deg | schematic, extracted ladder | met |
+| Bias start-up (2) | 10 us | 0.00 to 0.08 us | 0.00 to 0.10 us | 0.00 to 0.06 us | schematic, extracted ladder | met |
+| Peak reference-pad current at power-up (2, project row) | 0.1 mA | 0.014 to 0.025 mA | 0.018 to 0.023 mA | 0.016 to 0.026 mA | schematic, extracted ladder | met |
+| OUT error at the end of each start-up case (2, project row) | 1 LSB | 0.036 LSB | 0.054 LSB | 0.030 LSB | schematic, extracted ladder | met |
 | Switch supply release, VDD rising with VDDH up (project row) | 1.0 V | 0.811 V | 0.875 V | 0.751 V | schematic | met |
-| Same, 20 samples at slow (project row) | 1.0 V | | 0.854 to 0.893 V | | schematic | met |
+| Same, 20 samples at slow (project row) | 1.0 V |  | 0.854 to 0.893 V |  | schematic | met |
 | Switch supply release, VDDH rising with VDD up (project row) | 2.8 V | 2.17 V | 2.56 V | 1.76 V | schematic | met |
-| Trim error, typical corner | within 1 LSB | 0.24 LSB | | | schematic, extracted ladder, logic in Icarus | met |
-| Trim error, every corner | within 1 LSB | 0.24 LSB | -0.26 LSB | 0.25 LSB | schematic, extracted ladder, logic in Icarus | met |
-| Mid-scale trim, 5 samples (4, project row) | within 1 LSB | -0.49 to +0.49 LSB | | | schematic, extracted ladder, logic in Icarus | met |
-| Trim near code 250, 5 samples (4, project row) | within 1 LSB | -0.44 to +0.57 LSB | | | schematic, extracted ladder, logic in Icarus | met |
-| Trim code on the model less the code on the macro, channels 1 and 2 of the production trim (4, project row) | 1 | 0 and 0 | | | model and schematic, same mismatch sample | met |
-| Comparator offset, 20 samples (3, 4) | within 2 mV | -0.45 to +0.69 mV | -0.002 mV (6) | +0.002 mV (6) | schematic | met |
-| Output noise, 10 kHz to 100 MHz (1, .noise estimate) | 250 uV | 94 uV | 81 uV | 135 uV | schematic, extracted ladder | met |
-| Idle current at the code of the largest reference current (5) | 500 uA | 488 uA (code 85) | 384 uA (code 171) (7) | 630 uA (code 85) (7) | schematic, extracted ladder | met at typ |
-| Model agreement, 32 codes | within 2 mV | 0.084 mV | 0.062 mV | 0.139 mV | model against schematic | met |
-| Logic bench, reset test (8) | 0, 0 | 0, 0 | | | logic in Icarus | met |
-| Logic setup slack at the flow's slow corner, 5 % derate (9) | 0 ns | 997.69 ns | | | routed logic | met |
-| Logic hold slack at the flow's fast corner, 5 % derate (9) | 0 ns | 0.093 ns | | | routed logic | met |
-| Logic routing violations (9) | 0 | 0 | | | routed logic | met |
+| Trim error, typical corner | within 1 LSB | 0.29 LSB |  |  | schematic, extracted ladder, logic in Icarus | met |
+| Trim error, every corner | within 1 LSB | 0.29 LSB | 0.27 LSB | 0.30 LSB | schematic, extracted ladder, logic in Icarus | met |
+| Mid-scale trim, 5 samples (4, project row) | within 1 LSB | 0.34 to 0.55 LSB |  |  | schematic, extracted ladder, logic in Icarus | met |
+| Trim near code 250, 5 samples (4, project row) | within 1 LSB | -0.11 to 0.26 LSB |  |  | schematic, extracted ladder, logic in Icarus | met |
+| Trim code on the model less the code on the macro, channels 1 and 2 of the production trim (4, project row) | 1 | 0 to 0 |  |  | model and schematic, same mismatch sample | met |
+| Comparator offset, 20 samples (4) | within 2 mV | -0.37 to 0.51 mV |  |  | schematic | met |
+| Output noise, 10 kHz to 100 MHz (1, .noise estimate) | 250 uV | 91 to 95 uV | 78 to 82 uV | 104 to 108 uV | schematic, extracted ladder | met |
+| Idle current at the code of the largest reference current, comparator off (5) | 500 uA | 436.3 uA |  |  | schematic, extracted ladder | met |
+| Model agreement, 32 codes | within 2 mV | 0.094 mV | 0.082 mV | 0.146 mV | model against schematic | met |
+| Logic bench (6) | 0 | 0 |  |  | logic in Icarus | met |
+| Reset test (6) | 0 | 0 |  |  | logic in Icarus | met |
+| Logic setup slack at the flow's slow corner, 5 % derate (7) | 0 ns | 996.87 ns |  |  | routed logic | met |
+| Logic hold slack at the flow's fast corner, 5 % derate (7) | 0 ns | 0.102 ns |  |  | routed logic | met |
+| Logic routing violations (7) | 0 | 0 |  |  | routed logic | met |
 | Ladder alone, carry step 127 to 128 (`signoff/ladder.toml`) | 0.5 to 1.5 LSB | 0.908 LSB | 0.914 LSB | 0.898 LSB | extracted ladder | met |
 | Ladder alone, carry settling to 0.05 LSB | 500 ns | 94 ns | 101 ns | 86 ns | extracted ladder | met |
 
-(1) No shunt; the loop and noise decks give the operating point guesses
-(`.nodeset`) from a ramped transient. (2) Both supply orders, 10 us and 1 ms ramps,
-and a start from the zero-current state, all at code 128. The 1 ms ramps take 2 us
-steps with first-order gear. (3) Sigma 0.33 mV. (4) The sign-off runs a row with
-mismatch samples at the typical corner only, unless the row names its corners.
-(5) The specification sets the shifter rows at slow and the idle current at typical.
-The idle bench sweeps the ladder alone over all 256 codes by operating point and runs
-the macro at the code of the largest current from both reference pads. At typ codes
-85 and 171 differ by 0.4 nA a pad; the macro draws 373.5 uA from VDDH and 57.3 uA from
-each pad there. (6) Nominal devices, `signoff sim ... comparator --corner slow` and
-`--corner fast` on the tree of 12d1c88 (2026-12-23, 15:30 to 15:40), outside CI.
-(7) `signoff sim signoff/venbia.toml idle --corner slow` and `--corner fast` on the
-working tree committed as f85ff08 (2026-12-23, 23:00 to 23:35), outside CI; at fast
-the idle current is over the typical-corner limit. (8) Icarus, no analog corner.
-(9) The stock OpenROAD flow (`make flow`), timed by OpenSTA on the routed layout with
-its extracted parasitics, setup with the slow Liberty (1.08 V, 125 C) and hold with
-the fast one (1.32 V, -40 C). The 5 % derate is in `flow/constraint.sdc`, and recovery
-and removal are included.
+The fine range (RANGE high), the range change and the comparator enable:
+
+| Row | Limit | Typical | Slow | Fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Fine range, OUT at code 0 less 0.200 V | within 10 mV | 0.09 mV | 0.05 mV | 0.15 mV | schematic, extracted ladder | met |
+| Fine range, OUT at code 255 less 1.3455 V | within 10 mV | -0.21 mV | -0.21 mV | -0.21 mV | schematic, extracted ladder | met |
+| Fine range, phase margin, codes 0 and 255 | 55 deg | 78.4 deg | 79.8 deg | 76.1 deg | schematic, extracted ladder | met |
+| Fine range, highest crossover | 1.5 MHz | 1.12 MHz | 0.98 MHz | 1.32 MHz | schematic, extracted ladder | met |
+| Fine range, lowest crossover | 0.8 MHz | 1.03 MHz | 0.94 MHz | 1.09 MHz | schematic, extracted ladder | met |
+| Fine range, settling after the 8 pC pulse | 2 us | 0.60 us | 0.66 us | 0.55 us | schematic, extracted ladder | met |
+| Fine range, charge of the pulse, three codes | 8 pC within 5 % | 8.01 to 8.04 pC | 8.01 to 8.03 pC | 8.01 to 8.04 pC | schematic, extracted ladder | met |
+| Fine range, output noise (.noise estimate) | 250 uV | 63 to 66 uV | 55 to 58 uV | 69 to 73 uV | schematic, extracted ladder | met |
+| Fine range, trim error, targets 0.02 LSB below and above a code | within 1 LSB | 0.12 LSB | 0.10 LSB | 0.14 LSB | schematic, extracted ladder, logic in Icarus | met |
+| Fine range, mid-scale trim, 5 samples | within 1 LSB | 0.34 to 0.48 LSB |  |  | schematic, extracted ladder, logic in Icarus | met |
+| Range change at code 255, overshoot beyond the new level | 9 mV | 0.57 mV | 0.31 mV | 1.38 mV | schematic, extracted ladder | met |
+| Range change at code 255, settling within 1 mV | 5 us | 1.06 us | 1.43 us | 1.05 us | schematic, extracted ladder | met |
+| End of a search, OUT's departure after CMP_EN falls, both ranges | 1 LSB | 0.49 LSB | 0.50 LSB | 0.49 LSB | schematic, extracted ladder, logic in Icarus | met |
+| End of a search, readout charge after CMP_EN falls, both ranges | 0.16 pC | 0.071 pC | 0.072 pC | 0.071 pC | schematic, extracted ladder, logic in Icarus | met |
+| Start-up, lowest OUT once VDDH and the references are up | 0.38 V | 0.388 V | 0.385 V | 0.390 V | schematic, extracted ladder | met |
+| Start-up, highest OUT once VDDH and the references are up | 2.71 V | 1.550 V | 1.550 V | 1.552 V | schematic, extracted ladder | met |
+| Idle current, comparator off, standard range | 450 uA | 436.3 uA |  |  | schematic, extracted ladder | met |
+| Idle current, comparator off, fine range | 450 uA | 437.4 uA |  |  | schematic, extracted ladder | met |
+| Idle current, comparator off, 10 samples | 500 uA | 411.1 to 468.1 uA |  |  | schematic, extracted ladder | met |
+
+(1) No shunt. The loop deck gives the operating point guesses (`.nodeset`) from a
+ramped transient, and the noise deck takes them from a settled transient of each case
+(`wrnodev`). (2) Both supply orders, 10 us and 1 ms ramps, and a start from the
+zero-current state, all at code 128. The 1 ms ramps take 2 us steps with first-order
+gear. The OUT window of the fine-range table counts the four supply-ramp cases only,
+because in the zero-current case the bench's clamps hold every bias current at zero
+after the supplies are up. (4) The sign-off
+runs a row with mismatch samples at the typical corner only, unless the row names its
+corners. (5) The specification sets the shifter rows at slow and the idle current at
+typical. The idle bench sweeps the ladder alone over all 256 codes by operating point
+and runs the macro at the code of the largest current from both reference pads, with
+CMP_EN low as the logic holds it while idle. (6) Icarus, no analog corner. (7) The
+stock OpenROAD flow (`make flow`), timed by OpenSTA on the routed layout with its
+extracted parasitics, setup with the slow Liberty (1.08 V, 125 C) and hold with the
+fast one (1.32 V, -40 C). The 5 % derate is in `flow/constraint.sdc`, and recovery and
+removal are included. The two carry rows of the ladder alone come from `signoff/ladder.toml`
+in the same run.
+
+The end-of-search departure and charge are almost all the last code step: the edge
+that drops CMP_EN also loads the rounded code, half an LSB from the last trial. The
+comparator's own turn-off moves OUT by 1.8 mV at most (fast, standard range, code 0)
+in the comparator's block runs.
+
+Some printed figures are checks of a bench itself and no row holds them: the loop's
+crossover and low-frequency gain in each range (the crossover of the fine range is
+held), the comparator's current while on, and the worst code of the idle bench. The
+comparator's off current (0.0031 uA at most), wake-up time (2.84 to 3.02 us) and hold
+check (0 failures) over its 20 samples at typ in the run above are held by the rows
+`comparator_off_current`, `comparator_wake` and `comparator_hold`.
 
 ## Corner crossings
 
@@ -320,9 +355,11 @@ The 16 channels of that file, trimmed on a clean clone of 15d4a4e (2026-12-24,
 Every OUT in that table is the model's. Channels 1 and 2 are also trimmed on the
 transistor macro, with the same mismatch sample and target, by the `trim_agreement`
 bench in every sign-off run, and the row `trim_model_code` holds the difference of the
-two codes to one at most. In the sign-off run of 166b52f both channels found the same
-code on both (109 and 192), and OUT ended -0.412 and -0.359 LSB from V_A on the macro
-against -0.409 and -0.361 LSB on the model. The
+two codes to one at most. In the sign-off run of 4d7792b both channels found the same
+code on both (109 and 193), and OUT ended -0.319 and +0.295 LSB from V_A on the macro
+against -0.368 and +0.242 LSB on the model. Channel 2 ends on 193 there and on 192 in the
+table above, which comes from the older `make trim` on 15d4a4e. The macro has gained
+the fine range and the comparator enable since, and `make trim` was not run again. The
 mismatch sample of the fitted model is the macro's own, because the kit draws each
 device's mismatch in the order of the netlist and every deck of the fit and of the
 macro's search opens with the same macro instance (doc/failures.md, Mismatch sample of
@@ -330,17 +367,22 @@ a fitted channel).
 
 ## Plots
 
-The plots come from `make plots` (`tools/plots.py`), which starts its own runs under
-`build/plots`. The first four come from `make plots` on the working tree committed as
-5ae0bb2 (2026-12-24, 02:17 to 02:46), and the trim search from `tools/plots.py
-trim_search` on the same tree (03:02 to 03:07). The ladder layout is drawn by `make
-picture`.
+The plots come from `tools/plots.py`, which either starts its own runs under
+`build/plots` (`make plots`) or, with `--reuse --runs FOLDER`, draws from run folders
+that are already there. Every plot below except the layout was drawn with `--reuse`
+from the run folders of the sign-off of 4d7792b above, so it shows exactly the runs
+of the results table. The settling plot shows the standard range, the first of the
+settling deck's two passes. The shifter runs were linked under the folder names that
+a run with `--at vdd=1.08` gives, which the plot script expects. The ladder layout is
+drawn by `make picture`.
 
 ![Transfer and DNL](plots/transfer.png)
 
 ![Settling after the 8 pC pulse](plots/settling.png)
 
 ![Buffer loop gain and phase](plots/loop.png)
+
+![Buffer loop gain and phase, fine range](plots/loop_fine.png)
 
 ![Level-shifter delay](plots/shifter_delay.png)
 

@@ -765,3 +765,11 @@ A `d_osc` clock straight into `d_cosim` would remove the clock source's breakpoi
 which still cost about 19 points a quiet half-period, but it stopped at 129 us with
 "time reversal ... in Icarus Shim VPI": events reach Icarus ahead of an analog step,
 and a rejected step then takes time backwards. The clock stays an analog pulse.
+
+## Settling plot after the fine range
+
+`tools/plots.py settling` stopped with "fired printed 2 times", because the settling
+deck runs a standard and a fine-range pass and prints its measures in each, while the
+plot script took every figure as printed once. The plot now reads the standard range's
+pass, the first of the two, and still checks every level, band crossing and settling
+time against what the run printed.
