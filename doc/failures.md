@@ -689,7 +689,10 @@ copy. In sample 1, resuming at trtol 1 or at 7 gave the same 1351 time points to
 and the count took 6265 points after a trtol 1 first phase against 3581 after a
 trtol 7 one. A run therefore cost about 90 CPU-s in place of about 55. The deck now
 holds its own `.tran` and starts it with `run`, as the shifters bench does, and an
-option set between phases then reaches the resumed run.
+option set between phases then reaches the resumed run. The first clean-clone
+`.ci/run` after that change failed in pytest, because the test that checks the deck's
+code sequence against its post script read the stop time from a `tran` line, and it
+now reads the deck's `.tran` line too.
 
 The stop that trtol 1 had been set for was located at the same time. At trtol 7,
 sample 5 stopped at 6.619 us (VDDH 1.068 V) while SU climbed back through +0.15 V, just
