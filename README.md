@@ -139,33 +139,37 @@ doc/datasheet.md.
 
 The whole `.ci/run` of that clone took 196.8 CPU-minutes (11692.4 s user and 112.7 s
 system, from `/usr/bin/time`) and 27.7 minutes on 8 cores, against the budget of 200.
-One run varies by about 15 % with the machine's load (the shifters bench alone took
-53.7 minutes in the run of 29ef931 and 61.5 in this one on the same deck), so the
-budget holds with little room. Its sign-off runs, each on one thread on the loaded
-8-core machine, add up as below (minutes from the time stamps of each run's deck and
-log):
+A second clean-clone `.ci/run`, of 46a9949 (2026-12-24, 19:15 to 19:46), which changes
+no deck, circuit or limit, printed the same figures, ended SIGNOFF PASS on both
+configurations and took 222.9 CPU-minutes (13247.5 s user and 124.8 s system) and 31.2
+minutes. The benches took up to 37 % longer than in the first run (the shifters 11 %),
+with the same decks, so the difference is the machine's speed, and the budget is not held with the margin that
+such runs need (`ci_cpu_budget` on `signoff/pending`). The sign-off runs of the first
+run, each on one thread on the loaded 8-core machine, add up as below (minutes from
+the time stamps of each run's deck and log), with the second run beside them:
 
-| Bench | Runs | Minutes | Longest run |
-|---|---|---|---|
-| shifters | 400 | 61.5 | 0.3 |
-| linearity | 20 | 20.8 | 1.2 |
-| channel | 3 | 14.6 | 5.0 |
-| startup | 3 | 13.5 | 5.5 |
-| trim_mid | 5 | 11.9 | 2.5 |
-| settling | 3 | 10.3 | 4.5 |
-| trim_agreement | 2 | 9.0 | 4.6 |
-| comparator | 20 | 7.4 | 0.4 |
-| ladder_dnl | 60 | 6.9 | 0.1 |
-| switch_supply | 23 | 6.4 | 0.3 |
-| model | 3 | 6.3 | 2.2 |
-| endpoints | 3 | 5.7 | 2.2 |
-| trim_high | 5 | 5.3 | 1.1 |
-| noise | 3 | 5.2 | 2.1 |
-| idle | 11 | 5.0 | 0.5 |
-| flow | 1 | 1.8 | 1.8 |
-| loop | 3 | 0.6 | 0.2 |
-| model_transfer | 3 | 0.6 | 0.2 |
-| logic | 1 | 0.0 | 0.0 |
+| Bench | Runs | Minutes (4d7792b) | Longest run | Minutes (46a9949) |
+|---|---|---|---|---|
+| shifters | 400 | 61.5 | 0.3 | 68.3 |
+| linearity | 20 | 20.8 | 1.2 | 24.5 |
+| channel | 3 | 14.6 | 5.0 | 15.8 |
+| startup | 3 | 13.5 | 5.5 | 14.4 |
+| trim_mid | 5 | 11.9 | 2.5 | 15.0 |
+| settling | 3 | 10.3 | 4.5 | 11.1 |
+| trim_agreement | 2 | 9.0 | 4.6 | 10.1 |
+| comparator | 20 | 7.4 | 0.4 | 7.6 |
+| ladder_dnl | 60 | 6.9 | 0.1 | 7.4 |
+| switch_supply | 23 | 6.4 | 0.3 | 7.1 |
+| model | 3 | 6.3 | 2.2 | 8.1 |
+| endpoints | 3 | 5.7 | 2.2 | 6.7 |
+| trim_high | 5 | 5.3 | 1.1 | 6.4 |
+| noise | 3 | 5.2 | 2.1 | 7.1 |
+| idle | 11 | 5.0 | 0.5 | 5.7 |
+| flow | 1 | 1.8 | 1.8 | 2.2 |
+| loop | 3 | 0.6 | 0.2 | 0.7 |
+| model_transfer | 3 | 0.6 | 0.2 | 0.6 |
+| logic | 1 | 0.0 | 0.0 | 0.0 |
+| Sum | | 192.6 | | 218.8 |
 
 Against the run of 29ef931, the linearity count now runs at trtol 7 with trtol 1 only
 while the bias starts (29.9 to 20.8 minutes), and the trim searches resume with
