@@ -344,3 +344,8 @@ clean clone (210 CPU-minutes) and the idle bench over ten mismatch samples.
      - minor
      - The patch rewrites the comment to what the planted device gives.
      - ``tests/faults/weak_output_source.patch``.
+   * - With a 1 ms VDD ramp at slow, a VDD-driven code pin flips its leg after the
+       switch rails release; both pads spike, up to 0.5 mA.
+     - moderate
+     - The 100 uA figure is stated for held pins only.
+     - Datasheet, Power-up.

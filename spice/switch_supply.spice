@@ -2,8 +2,9 @@
 
 * SUPPLY SENSE
 * SENSE stays high until both VDD and VDDH are valid. The VDD side is a
-* scaled copy of a shifter input against a limiter copy, so it trips only
-* once the shifter latches can resolve.
+* scaled copy of a shifter input against a limiter copy, so it trips near
+* the VDD at which a shifter latch resolves; at slow that can be just before
+* a latch whose input rises with VDD.
 XPD1 vd1 vd1 VDDH VDDH sg13_hv_pmos w=4u l=1u              ; VDDH sense, two PMOS diodes, trips near 2.4 V at slow
 XPD2 vhs vhs vd1 vd1 sg13_hv_pmos w=4u l=1u                ; second diode, same size, sets the VDDH trip with XSN2
 XND vhs VDDH VSS VSS sg13_hv_nmos w=0.3u l=40u             ; diode chain load, well under 1 uA

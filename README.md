@@ -106,9 +106,10 @@ The fine range (RANGE high), the range change and the comparator enable:
 ramped transient, and the noise deck takes them from a settled transient of each case
 (`wrnodev`). (2) Both supply orders, 10 us and 1 ms ramps, and a start from the
 zero-current state, all at code 128. The 1 ms ramps take 2 us steps with first-order
-gear. The OUT window of the fine-range table counts the four supply-ramp cases only,
-because in the zero-current case the bench's clamps hold every bias current at zero
-after the supplies are up. (4) The sign-off
+gear. The code pins are held at their full level from the start of each case. The
+OUT window of the fine-range table counts the four supply-ramp cases only, because in
+the zero-current case the bench's clamps hold every bias current at zero after the
+supplies are up. (4) The sign-off
 runs a row with mismatch samples at the typical corner only, unless the row names its
 corners. (5) The specification sets the shifter rows at slow and the idle current at
 typical. The idle bench sweeps the ladder alone over all 256 codes by operating point
@@ -253,7 +254,7 @@ are schematics; every other bench simulates the schematic with the extracted lad
 | settling | 2 us | 0.67 us | 0.54 us | 0.51 us | 0.70 us |
 | settling, pulse charge | 7.6 to 8.4 pC | 8.06 to 8.10 pC | 8.05 to 8.10 pC | 8.05 to 8.10 pC | 8.05 to 8.10 pC |
 | startup, bias start-up | 10 us | 0.21 us | 0.11 us | 0.01 us | 0.16 us |
-| startup, peak reference-pad current | 100 uA | 30 uA | 22 uA | 28 uA | 22 uA |
+| startup, peak reference-pad current, code pins held from the start | 100 uA | 30 uA | 22 uA | 28 uA | 22 uA |
 | startup, OUT error | 1 LSB | 0.027 LSB | 0.050 LSB | 0.064 LSB | 0.023 LSB |
 | comparator, offset (2 samples) | within 2 mV | 0.38, 0.22 mV | 0.31, 0.15 mV | 0.16, 0.09 mV | 0.79, 0.21 mV |
 | noise, codes 0, 128, 255 | 250 uV | 75, 79, 81 uV | 198, 107, 107 uV | 81 uV, not obtained, 88 uV | 92, 97, 99 uV |

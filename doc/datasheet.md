@@ -107,9 +107,12 @@ The sign-off corners are typ (tt, 27 C, VDD 1.2 V, VDDH 3.3 V), slow (ss, -40 C,
 - VDDH must be up before the reference pads are driven. With VDDH at 0 V the pads
   forward-bias the wells of the transmission-gate PMOS switches.
 - The supplies may come up in either order, with ramps from 10 us to 1 ms. The switch
-  supply keeps every ladder switch open until both supplies are valid, so neither
-  reference pad sources more than 100 uA meanwhile (26 uA worst, row
-  `power_up_reference_current`).
+  supply keeps every ladder switch open until both supplies are valid. With the code
+  pins at their full level before VDD rises, neither reference pad sources more than
+  100 uA meanwhile (26 uA worst, row `power_up_reference_current`). A code pin driven
+  from VDD logic rises with VDD. At slow with a 1 ms VDD ramp, the rails then release
+  before that bit's shifter has resolved, and the leg's change-over on live rails draws
+  a short spike from both pads that fails the 100 uA figure.
 - The switch rails release when VDD rises past 0.75 to 0.89 V with VDDH up, and when
   VDDH rises past 1.76 to 2.56 V with VDD up, at the three corners (rows
   `switch_vdd_release` and `switch_vddh_release`; 0.72 to 0.89 V and 1.75 to 2.57 V at
@@ -221,9 +224,10 @@ The fine range (RANGE high), the range change and the comparator enable:
 ramped transient, and the noise deck takes them from a settled transient of each case
 (`wrnodev`). (2) Both supply orders, 10 us and 1 ms ramps, and a start from the
 zero-current state, all at code 128. The 1 ms ramps take 2 us steps with first-order
-gear. The OUT window of the fine-range table counts the four supply-ramp cases only,
-because in the zero-current case the bench's clamps hold every bias current at zero
-after the supplies are up. (4) The sign-off
+gear. The code pins are held at their full level from the start of each case. The
+OUT window of the fine-range table counts the four supply-ramp cases only, because in
+the zero-current case the bench's clamps hold every bias current at zero after the
+supplies are up. (4) The sign-off
 runs a row with mismatch samples at the typical corner only, unless the row names its
 corners. (5) The specification sets the shifter rows at slow and the idle current at
 typical. The idle bench sweeps the ladder alone over all 256 codes by operating point
@@ -275,7 +279,7 @@ are schematics; every other bench simulates the schematic with the extracted lad
 | settling | 2 us | 0.67 us | 0.54 us | 0.51 us | 0.70 us |
 | settling, pulse charge | 7.6 to 8.4 pC | 8.06 to 8.10 pC | 8.05 to 8.10 pC | 8.05 to 8.10 pC | 8.05 to 8.10 pC |
 | startup, bias start-up | 10 us | 0.21 us | 0.11 us | 0.01 us | 0.16 us |
-| startup, peak reference-pad current | 100 uA | 30 uA | 22 uA | 28 uA | 22 uA |
+| startup, peak reference-pad current, code pins held from the start | 100 uA | 30 uA | 22 uA | 28 uA | 22 uA |
 | startup, OUT error | 1 LSB | 0.027 LSB | 0.050 LSB | 0.064 LSB | 0.023 LSB |
 | comparator, offset (2 samples) | within 2 mV | 0.38, 0.22 mV | 0.31, 0.15 mV | 0.16, 0.09 mV | 0.79, 0.21 mV |
 | noise, codes 0, 128, 255 | 250 uV | 75, 79, 81 uV | 198, 107, 107 uV | 81 uV, not obtained, 88 uV | 92, 97, 99 uV |

@@ -123,8 +123,8 @@ connected to VREFL at once and dumped their charge (VREFL 3.07 mA, VREFH 44 uA),
 holding the switches open and then releasing them would only have moved the burst.
 The switch drivers now take their supply from two rails made by `switch_supply`,
 which holds every switch open until VDD and VDDH are valid and then ramps the rails
-in about 1 us, so the legs connect slowly. The peak is 14 to 26 uA at every corner,
-most of it the static ladder current.
+in about 1 us, so the legs connect slowly. With the code pins held from the start, the
+peak is 14 to 26 uA at every corner, most of it the static ladder current.
 
 Two detector faults were met on the way. The VDDH diode chain (w = 1 um, l = 2 um)
 gave only 0.49 V at slow and 3.0 V, and the hysteresis device (l = 4 um, about 6 uA)
