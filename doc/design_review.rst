@@ -344,8 +344,8 @@ clean clone (210 CPU-minutes) and the idle bench over ten mismatch samples.
      - minor
      - The patch rewrites the comment to what the planted device gives.
      - ``tests/faults/weak_output_source.patch``.
-   * - With a 1 ms VDD ramp at slow, a VDD-driven code pin flips its leg after the
-       switch rails release; both pads spike, up to 0.5 mA.
+   * - At slow with a 1 ms VDD ramp, a code pin from VDD logic changes its leg
+       over after the switch rails release; the pad bound was claimed for it.
      - moderate
-     - The 100 uA figure is stated for held pins only.
+     - Stated for held pins only.
      - Datasheet, Power-up.
