@@ -344,8 +344,8 @@ clean clone (210 CPU-minutes) and the idle bench over ten mismatch samples.
      - minor
      - The patch rewrites the comment to what the planted device gives.
      - ``tests/faults/weak_output_source.patch``.
-   * - At slow with a 1 ms VDD ramp, a code pin from VDD logic changes its leg
-       over after the switch rails release; the pad bound was claimed for it.
+   * - At slow, VDDH up 1 ms before a 1 ms VDD ramp, a VDD-logic code pin switches
+       its leg after the rails release, yet the pad bound covered it.
      - moderate
-     - Stated for held pins only.
+     - Bound stated for held pins; VDD-logic pins fail.
      - Datasheet, Power-up.

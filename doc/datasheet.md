@@ -110,10 +110,10 @@ The sign-off corners are typ (tt, 27 C, VDD 1.2 V, VDDH 3.3 V), slow (ss, -40 C,
   supply keeps every ladder switch open until both supplies are valid. With the code
   pins at their full level before VDD rises, neither reference pad sources more than
   100 uA meanwhile (26 uA worst, row `power_up_reference_current`). A code pin driven
-  from VDD logic rises with VDD. At slow with a 1 ms VDD ramp, the rails then release
-  before that bit's shifter has resolved, and the leg changes over on live rails. No
-  bench of the sign-off drives a code pin that way, so the 100 uA figure is not claimed
-  for it.
+  from VDD logic rises with VDD. At slow, with VDDH up 1 ms before VDD rises over 1 ms,
+  the rails then release before that bit's shifter has resolved, and the leg's
+  change-over on live rails draws a short spike from both pads that fails the 100 uA
+  figure.
 - The switch rails release when VDD rises past 0.75 to 0.89 V with VDDH up, and when
   VDDH rises past 1.76 to 2.56 V with VDD up, at the three corners (rows
   `switch_vdd_release` and `switch_vddh_release`; 0.72 to 0.89 V and 1.75 to 2.57 V at
