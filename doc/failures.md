@@ -131,6 +131,23 @@ gave only 0.49 V at slow and 3.0 V, and the hysteresis device (l = 4 um, about 6
 held SENSE at 2.0 V with VDD at 1.08 V, so the rails never came up. Wider diodes with
 a longer load, and an l = 40 um hysteresis device, fixed both.
 
+## Reference-pad spike from a code pin on VDD logic
+
+Hand decks made from the slow deck of `signoff sim signoff/venbia.toml startup --corner
+slow` on 200d736 (ss, -40 C, VDDH 3.0 V, VDD 1.08 V, code 128) drove CODE7 from an
+sg13g2_buf_2 on VDD with its input tied to VDD. With VDD rising over 1 ms from 1 ms
+after VDDH was up, the switch rails crossed 0.5 V at VDD 0.8620 V, the CODE7 shifter
+resolved 2.2 us later at VDD 0.8643 V, and its leg changed over on full rails: VREFH
+sourced 484 uA and VREFL 426 uA, each above 100 uA for about 0.3 ns. With VDD rising
+as VDDH arrived, the rails released at the same VDD, the shifter resolved 0.7 us after
+them, inside the rails' 1 us ramp, and the peak was 22.6 uA. The cause is the supply
+sense's VDD trip: it is a scaled copy of a shifter input, so it sits at the VDD where
+a latch whose input rises with VDD resolves, with no margin, and a latch that resolves
+after the rails' ramp switches its leg on live rails. Why the latch resolves later
+when VDDH has stood alone was not traced. There is no circuit fix yet: the datasheet
+states the 100 uA bound for held pins and this case as failing, and the case stays
+open on `signoff/pending` (power_up_vdd_code_pins).
+
 ## Floating stack nodes and the operating point
 
 The operating point of the whole macro failed without a shunt at the typical corner
